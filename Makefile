@@ -1,0 +1,74 @@
+# ugard: the flow's entry points (architecture, section 4).
+#   make          the library's views under build/: LVS netlists from the schematics, GDS and
+#                 LEF from the layout scripts, the site LEF
+#   make test     the project's tests, then `make`, then `signoff run signoff/ugard.toml`; each
+#                 stage prints its wall and CPU time; signoff/pending is printed at the end
+#   make update-views   copy the rebuilt LEF views over the committed ones under lef/
+#   make clean
+SHELL    := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+MAGIC    ?= magic
+XSCHEM   ?= xschem
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+export PDK_ROOT
+
+CELLS    := ug_latp_1
+PKG      := $(wildcard tcl/ugard/*.tcl) tcl/build_cell.tcl
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+GDS      := $(CELLS:%=build/gds/%.gds)
+LEFS     := $(CELLS:%=build/lef/%.lef) build/lef/ugard_dbl.lef
+
+.PHONY: all views test tests signoff update-views clean
+.DELETE_ON_ERROR:
+
+all: views
+
+views: $(NETLISTS) $(GDS) $(LEFS)
+
+# LVS reference: xschem's LVS netlist of each schematic. xschem writes into $HOME/.xschem,
+# so each run has a HOME of its own under build/.
+define cell_rules
+build/netlist/$(1).spice: cells/$(1)/$(1).sch cells/$(1)/$(1).sym
+	@mkdir -p build/netlist build/xschem_home/$(1)/.xschem
+	rm -f $$@
+	HOME=$$(abspath build/xschem_home/$(1)) $(XSCHEM) -n -s -q -x -r --rcfile $(XSCHEMRC) \
+	  --tcl 'set lvs_netlist 1; set undo_type memory' \
+	  -o build/netlist -N $(1).spice cells/$(1)/$(1).sch > build/netlist/$(1).xschem.out 2>&1 \
+	  || { cat build/netlist/$(1).xschem.out; rm -f $$@; exit 1; }
+	@grep -q '^\.subckt $(1) ' $$@ || { echo "ERROR: $$@ holds no .subckt $(1)" >&2; rm -f $$@; exit 1; }
+
+build/gds/$(1).gds build/lef/$(1).lef &: cells/$(1)/$(1).tcl $(PKG)
+	@mkdir -p build/gds build/lef build/log
+	rm -f build/gds/$(1).gds build/lef/$(1).lef
+	UGARD_CELL=$(1) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) tcl/build_cell.tcl \
+	  > build/log/$(1).magic.log 2>&1 || { grep -h "build_cell" build/log/$(1).magic.log >&2; \
+	  rm -f build/gds/$(1).gds build/lef/$(1).lef; exit 1; }
+	@test -s build/gds/$(1).gds -a -s build/lef/$(1).lef || { echo "ERROR: no GDS or LEF for $(1)" >&2; exit 1; }
+endef
+$(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
+
+build/lef/ugard_dbl.lef: tcl/write_site_lef.tcl $(PKG)
+	@mkdir -p build/lef
+	tclsh tcl/write_site_lef.tcl $@
+
+tests:
+	tools/stage tcltest tclsh tests/all.tcl
+
+signoff: views
+	tools/stage signoff signoff run signoff/ugard.toml
+
+test:
+	@rm -f build/stages.txt
+	$(MAKE) tests
+	tools/stage views $(MAKE) views
+	$(MAKE) signoff
+	@echo "--- stages"; cat build/stages.txt
+	@echo "--- signoff/pending"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
+
+update-views: views
+	cp build/lef/*.lef lef/
+
+clean:
+	rm -rf build

@@ -1,0 +1,2 @@
+# ugard: a corners file with no corner.
+

@@ -1,0 +1,9 @@
+# A key before any [[corner]] table.
+vdd = 1.8
+
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+vdd = 1.8
+temp = 25
+lib = ["lib/ugard__tt_025C_1v80.lib"]

@@ -1,0 +1,7 @@
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+vdd = 1.8
+temp = 25
+voltage = 1.8
+lib = ["lib/ugard__tt_025C_1v80.lib"]
