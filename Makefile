@@ -1,7 +1,8 @@
 # ugard: the flow's entry points (architecture, section 4).
 #   make          the library's views under build/: LVS netlists from the schematics, GDS and
 #                 LEF from the layout scripts, the site LEF
-#   make test     the project's tests, then `make`, then `signoff run signoff/ugard.toml`; each
+#   make test     the project's tests, then `make`, the area check that stands in for signoff's
+#                 area rows (signoff/pending), then `signoff run signoff/ugard.toml`; each
 #                 stage prints its wall and CPU time; signoff/pending is printed at the end
 #   make update-views   copy the rebuilt LEF views over the committed ones under lef/
 #   make clean
@@ -63,6 +64,7 @@ test:
 	@rm -f build/stages.txt
 	$(MAKE) tests
 	tools/stage views $(MAKE) views
+	tools/stage area tools/check_area $(CELLS)
 	$(MAKE) signoff
 	@echo "--- stages"; cat build/stages.txt
 	@echo "--- signoff/pending"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true

@@ -1,7 +1,7 @@
 # ugard: build one cell in Magic. Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#         tcl/build_cell.tcl CELL
-# (the cell name may also come in the environment as UGARD_CELL). Sources cells/CELL/CELL.tcl,
+#   UGARD_CELL=CELL magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#         tcl/build_cell.tcl
+# (Magic's argv holds its whole command line, so the cell comes only from UGARD_CELL). Sources cells/CELL/CELL.tcl,
 # draws it with the ugard package and writes build/gds/CELL.gds and build/lef/CELL.lef.
 # Any error, a missing cell source among them, ends Magic with exit status 1 and a message.
 proc ugard_build_fail {msg} {
@@ -11,7 +11,6 @@ proc ugard_build_fail {msg} {
 if {[catch {
     set cell ""
     if {[info exists ::env(UGARD_CELL)]} { set cell $::env(UGARD_CELL) }
-    if {$cell eq "" && [llength $argv]} { set cell [lindex $argv end] }
     if {$cell eq ""} { error "no cell named (set UGARD_CELL)" }
     set src [file join cells $cell $cell.tcl]
     if {![file readable $src]} { error "missing cell source $src for cell '$cell'" }

@@ -26,8 +26,10 @@ proc ugard::frame {cell width crossings args} {
     if {![string is integer -strict $width]} {
         error "$name: width='$width' is not a whole number of sites"
     }
-    if {$width < 3} {
-        error "$name: width=$width is below 3 sites"
+    # the narrowest frame that holds an n+ tap clear of both side edges
+    set wmin [expr {int(ceil((2 * [t ntap_side_keepout] + [t ntap_least_segment]) / [t site_width] - 1e-9))}]
+    if {$width < $wmin} {
+        error "$name: width=$width is below $wmin sites (an n+ tap of [t ntap_least_segment] um, [t ntap_side_keepout] um from each side)"
     }
     if {$width > 64} {
         error "$name: width=$width is above 64 sites"
@@ -66,6 +68,41 @@ proc ugard::frame {cell width crossings args} {
     set mid [i [t row_height]]
     set crossings [lsort -real -index 0 $crossings]
 
+    # Plan the VPWR li1 segments between the crossings, and the n+ tap in each one long
+    # enough, before anything is painted. Crossings whose clearances overlap are merged.
+    set gap [ri li.3]
+    set merged {}
+    foreach c $crossings {
+        lassign $c a b
+        set a [expr {[i $a] - $gap}]
+        set b [expr {[i $b] + $gap}]
+        if {[llength $merged] && $a <= [lindex $merged end 1]} {
+            lset merged end 1 [expr {max([lindex $merged end 1], $b)}]
+        } else {
+            lappend merged [list $a $b]
+        }
+    }
+    set edges [list 0]
+    foreach m $merged { lappend edges {*}$m }
+    lappend edges $W
+    set pcgap [expr {[ri licon.14] - [ri li.3] + [ri licon.5a]}]
+    set keep [i [t ntap_side_keepout]]
+    set tmin [i [t ntap_least_segment]]
+    set segs {}
+    set ntap_diffs {}
+    foreach {a b} $edges {
+        if {$b - $a < [ri li.1]} { continue }
+        # the tap's diffusion spans the segment, kept off the side edges
+        set da [expr {$a <= 0 ? $keep : $a + $pcgap}]
+        set db [expr {$b >= $W ? $W - $keep : $b - $pcgap}]
+        set tap [expr {$db - $da >= $tmin}]
+        lappend segs [list [expr {max($a, 0)}] [expr {min($b, $W)}] $da $db $tap]
+        if {$tap} { lappend ntap_diffs [list $da $db] }
+    }
+    if {![llength $ntap_diffs]} {
+        error "$name: crossings '$crossings' leave no VPWR segment of [t ntap_least_segment] um for an n+ tap"
+    }
+
     if {[in_magic]} {
         load $cell
         tech unlock *
@@ -95,43 +132,23 @@ proc ugard::frame {cell width crossings args} {
     set ext [i [t nwell_side_ext]]
     emit nwell [expr {-$ext}] [i [t nwell_y0]] [expr {$W + $ext}] [i [t nwell_y1]]
 
-    # VPWR li1 segments between the crossings, each with an n+ tap where it is long enough.
-    set gap [ri li.3]
-    set edges [list 0]
-    foreach c $crossings {
-        lassign $c a b
-        lappend edges [expr {[i $a] - $gap}] [expr {[i $b] + $gap}]
-    }
-    lappend edges $W
-    set pcgap [expr {[ri licon.14] - [ri li.3] + [ri licon.5a]}]
+    # VPWR li1 segments, their mcons to the rail at the site centres, and the n+ taps.
     set ntaps {}
-    set ntap_diffs {}
     set ty0 [i [t ntap_y0]]
-    set ty1 [i [t ntap_y1]]
-    set keep [i [t ntap_side_keepout]]
-    set tmin [i [t ntap_least_segment]]
-    foreach {a b} $edges {
-        if {$b - $a < [ri li.1]} { continue }
+    foreach seg $segs {
+        lassign $seg a b da db tap
         emit locali $a [expr {$mid - $lh}] $b [expr {$mid + $lh}]
-        # mcons to the VPWR rail at the site centres inside the segment
         for {set k 0} {$k < $width} {incr k} {
             set cx [i [track_x $k]]
             if {$cx - $ct / 2 >= $a && $cx + $ct / 2 <= $b} {
                 emit mcon [expr {$cx - $ct / 2}] [expr {$mid - $lh}] [expr {$cx + $ct / 2}] [expr {$mid + $lh}]
             }
         }
-        # the tap's diffusion spans the segment, kept off the side edges
-        set da [expr {$a == 0 ? $keep : $a + $pcgap}]
-        set db [expr {$b == $W ? $W - $keep : $b - $pcgap}]
-        if {$db - $da >= $tmin} {
+        if {$tap} {
             set t [tap -type n -dir h -length [format %.3f [um [expr {$db - $da}]]] \
                 -origin [list [format %.3f [um $da]] [format %.3f [um $ty0]]]]
             lappend ntaps [rect_um [dict get $t terminals diff]]
-            lappend ntap_diffs [list $da $db]
         }
-    }
-    if {![llength $ntaps]} {
-        error "$name: crossings '$crossings' leave no VPWR segment of [t ntap_least_segment] um for an n+ tap"
     }
 
     # p+ tap columns at both VGND edges, inside the keep-out, joined to the li1 rail.

@@ -1,0 +1,3 @@
+[[spec]]
+name = "ug_cell_area"
+max = 18,768

@@ -1,0 +1,3 @@
+[[spec]]
+name = "ug_cell_area"
+min = 1.0
