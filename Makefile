@@ -29,7 +29,8 @@ all: views
 views: $(NETLISTS) $(GDS) $(LEFS)
 
 # LVS reference: xschem's LVS netlist of each schematic. xschem writes into $HOME/.xschem,
-# so each run has a HOME of its own under build/.
+# so each run has a HOME of its own under build/. Magic runs with an empty HOME of its own
+# too: it stops at start-up without one, and reads a ~/.magicrc where there is one.
 define cell_rules
 build/netlist/$(1).spice: cells/$(1)/$(1).sch cells/$(1)/$(1).sym
 	@mkdir -p build/netlist build/xschem_home/$(1)/.xschem
@@ -41,9 +42,9 @@ build/netlist/$(1).spice: cells/$(1)/$(1).sch cells/$(1)/$(1).sym
 	@grep -q '^\.subckt $(1) ' $$@ || { echo "ERROR: $$@ holds no .subckt $(1)" >&2; rm -f $$@; exit 1; }
 
 build/gds/$(1).gds build/lef/$(1).lef &: cells/$(1)/$(1).tcl $(PKG)
-	@mkdir -p build/gds build/lef build/log
+	@mkdir -p build/gds build/lef build/log build/magic_home
 	rm -f build/gds/$(1).gds build/lef/$(1).lef
-	UGARD_CELL=$(1) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) tcl/build_cell.tcl \
+	HOME=$$(abspath build/magic_home) UGARD_CELL=$(1) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) tcl/build_cell.tcl \
 	  > build/log/$(1).magic.log 2>&1 || { grep -h "build_cell" build/log/$(1).magic.log >&2; \
 	  rm -f build/gds/$(1).gds build/lef/$(1).lef; exit 1; }
 	@test -s build/gds/$(1).gds -a -s build/lef/$(1).lef || { echo "ERROR: no GDS or LEF for $(1)" >&2; exit 1; }

@@ -40,16 +40,21 @@ proc run_in {dir args} {
 }
 
 # build CELL DIR ?ARG?: run the driver the way the Makefile does, with UGARD_CELL=CELL (or
-# without UGARD_CELL when CELL is ""), in DIR; ARG is passed after the script.
+# without UGARD_CELL when CELL is ""), in DIR, and HOME an empty folder of its own under
+# DIR/build (Magic stops at start-up without a HOME); ARG is passed after the script.
 proc build {cell dir args} {
     set saved [array get ::env UGARD_CELL]
+    set savedhome [array get ::env HOME]
     unset -nocomplain ::env(UGARD_CELL)
     if {$cell ne ""} { set ::env(UGARD_CELL) $cell }
+    set ::env(HOME) [file join [file normalize $dir] build magic_home]
+    file mkdir $::env(HOME)
     try {
         return [run_in $dir $::magic -dnull -noconsole -rcfile $::magicrc tcl/build_cell.tcl {*}$args]
     } finally {
-        unset -nocomplain ::env(UGARD_CELL)
+        unset -nocomplain ::env(UGARD_CELL) ::env(HOME)
         array set ::env $saved
+        array set ::env $savedhome
     }
 }
 
