@@ -58,9 +58,6 @@ proc ugard::_fet {kind arglist} {
     if {$kind eq "nfet" && $area eq "none" && $w < [rule difftap.2] - 1e-9} {
         error "$name: w=$w is below [rule difftap.2] um outside a standard-cell area (difftap.2)"
     }
-    if {$kind eq "pfet" && $w < [rule difftap.2] - 1e-9} {
-        error "$name: w=$w is below [rule difftap.2] um (difftap.2)"
-    }
     foreach v $inset side {bottom top} {
         if {$v < [rule licon.5c] - 1e-9} {
             error "$name: inset $side=$v is below [rule licon.5c] um (licon.5c)"
@@ -105,6 +102,7 @@ proc ugard::_fet {kind arglist} {
         lappend regions $rw
     }
     set terms [dict create]
+    set contacts {}
     set cx $x
     set gates {}
     for {set k 0} {$k <= $nf} {incr k} {
@@ -112,14 +110,8 @@ proc ugard::_fet {kind arglist} {
         set rx0 $cx
         set rx1 [expr {$cx + $rw}]
         if {[lindex $sd $k] eq "c"} {
-            # contact sits against the gate side(s): at the left end region it hugs the gate
-            if {$k == 0} {
-                set kx0 [expr {$rx1 - $c2g - $lic}]
-            } elseif {$k == $nf} {
-                set kx0 [expr {$rx0 + $c2g}]
-            } else {
-                set kx0 [expr {$rx0 + $c2g}]
-            }
+            # the contact keeps licon.11 from the gate on its right (region 0) or left (others)
+            set kx0 [expr {$k == 0 ? $rx1 - $c2g - $lic : $rx0 + $c2g}]
             set kx1 [expr {$kx0 + $lic}]
             lappend contacts [list $kx0 [expr {$y0 + $inb}] $kx1 [expr {$y1 - $int}]]
             dict set terms sd$k [list $kx0 [expr {$y0 + $inb - [ri li.5]}] $kx1 [expr {$y1 - $int + [ri li.5]}]]
@@ -142,14 +134,12 @@ proc ugard::_fet {kind arglist} {
         lassign $g gx0 gy0 gx1 gy1
         emit $chan $gx0 $y0 $gx1 $y1
     }
-    if {[info exists contacts]} {
-        foreach c $contacts {
-            emit $diffc {*}$c
-        }
-        for {set k 0} {$k <= $nf} {incr k} {
-            if {[lindex $sd $k] eq "c"} {
-                emit locali {*}[dict get $terms sd$k]
-            }
+    foreach c $contacts {
+        emit $diffc {*}$c
+    }
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {[lindex $sd $k] eq "c"} {
+            emit locali {*}[dict get $terms sd$k]
         }
     }
     set bbox [list $x [expr {$y0 - $endc}] $xend [expr {$y1 + $endc}]]

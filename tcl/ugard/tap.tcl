@@ -44,10 +44,8 @@ proc ugard::tap {args} {
     set n [expr {($room - $C) / $P + 1}]
     set used [expr {($n - 1) * $P + $C}]
     set s0 [expr {$e7 + ($room - $used) / 2}]
-    # Keep on the grid: internal units are integers already.
     if {$type eq "p"} { set d psubdiff; set dc psubdiffcont } else { set d nsubdiff; set dc nsubdiffcont }
-    # along-axis helper: a, b are offsets along the strip, across is 0..W.
-    set rects {}
+    # _tap_rect: a, b are offsets along the strip, c, d across it.
     set diff [_tap_rect $dir $x $y 0 $L 0 $W]
     emit $d {*}$diff
     for {set k 0} {$k < $n} {incr k} {
