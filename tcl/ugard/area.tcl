@@ -12,13 +12,19 @@
 
 namespace eval ugard {}
 
-proc ugard::lef_size {leffile macro} {
-    if {![file readable $leffile]} {
-        error "lef_size: cannot read $leffile"
+# The lines of FILE; WHO names the caller in the error for a file that cannot be read.
+proc ugard::_lines {who file} {
+    if {![file readable $file]} {
+        error "$who: cannot read $file"
     }
-    set f [open $leffile r]
+    set f [open $file r]
     set lines [split [read $f] \n]
     close $f
+    return $lines
+}
+
+proc ugard::lef_size {leffile macro} {
+    set lines [_lines lef_size $leffile]
     set in 0
     set size {}
     set n 0
@@ -55,12 +61,7 @@ proc ugard::lef_size {leffile macro} {
 }
 
 proc ugard::spec_max {limitsfile row} {
-    if {![file readable $limitsfile]} {
-        error "spec_max: cannot read $limitsfile"
-    }
-    set f [open $limitsfile r]
-    set lines [split [read $f] \n]
-    close $f
+    set lines [_lines spec_max $limitsfile]
     set inspec 0
     set name ""
     set max ""
