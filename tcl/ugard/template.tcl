@@ -131,3 +131,17 @@ proc ugard::um {n} {
 # Track positions in micrometres.
 proc ugard::track_x {k} { return [expr {[t track_x0] + $k * [t track_x_pitch]}] }
 proc ugard::track_y {k} { return [expr {[t track_y0] + $k * [t track_y_pitch]}] }
+
+# ugard::sites_of WIDTH: how many sites a width in um makes; a width that is not a whole
+# number of sites (to 0.001 um) is an error.
+proc ugard::sites_of {width} {
+    if {![string is double -strict $width] || $width <= 0} {
+        error "ugard::sites_of: '$width' is not a width"
+    }
+    set n [expr {$width / [t site_width]}]
+    set k [expr {round($n)}]
+    if {abs($width - $k * [t site_width]) > 0.0005} {
+        error "ugard::sites_of: $width um is not a whole number of [t site_width] um sites"
+    }
+    return $k
+}
