@@ -4,7 +4,7 @@
 # Each file's tcltest line "FILE: Total N Passed N Skipped N Failed N" is printed; a file that
 # exits non-zero without a failed test in that line, or prints no such line, counts as one
 # failure, named. Skipped tests count as failed: a test that cannot run is not a pass.
-# The last line, "ugard tests: N passed, N failed" (N counts tests), also goes to
+# The last line, "ugard: N passed, N failed" (N counts tests), also goes to
 # build/tests/summary.txt. Exit status 1 if anything failed, else 0.
 
 set here [file dirname [file normalize [info script]]]
@@ -70,7 +70,7 @@ foreach f $files {
     }
 }
 
-set summary "ugard tests: $passed passed, $failed failed"
+set summary "ugard: $passed passed, $failed failed"
 file mkdir [file join $root build tests]
 set fh [open [file join $root build tests summary.txt] w]
 puts $fh $summary

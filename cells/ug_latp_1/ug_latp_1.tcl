@@ -29,6 +29,7 @@ proc ug_latp_1::draw {} {
     ugard::r poly 0.85 2.495 1.0 2.945
     ugard::pcon 0.885 0.93 h
     set gate_pin [ugard::r locali 0.605 0.845 1.05 1.015]
+    ugard::r locali 0.605 0.765 0.775 1.015
     ugard::r poly 1.0 0.78 1.95 0.945
     # TG1's pfet gate GN: contact at level U.
     ugard::pcon 1.875 1.47
@@ -37,6 +38,7 @@ proc ug_latp_1::draw {} {
     ugard::r poly 2.23 0.785 2.38 1.675
     ugard::pcon 2.305 0.93
     set d_pin [ugard::r locali 2.22 0.845 2.615 1.015]
+    ugard::r locali 2.22 0.765 2.615 1.015
 
     # GN at level U, from the lane over the tap column to TG1's pfet gate.
     ugard::r locali 0.17 1.385 1.96 1.555
@@ -101,6 +103,8 @@ proc ug_latp_1::draw {} {
     }
 
     # ---- pins -------------------------------------------------------------------------
+    # Each pin's li1 holds a whole track crossing: GATE (0.69, 0.85), D (2.53, 0.85),
+    # Q (2.99, 4.25).
     ugard::emit_label D locali $d_pin {3 input signal}
     ugard::emit_label GATE locali $gate_pin {4 input signal}
     ugard::emit_label Q locali $q_pin {5 output signal}
