@@ -48,13 +48,14 @@ Drains that join an nfet to a pfet run on met1 straps. That leaves the li1 betwe
 n and p rows to two levels of gate contacts, L beside the nfets and U beside the pfets.
 Sources reach VGND on li1 and VPWR through met1 stubs from the rail.
 
-Pins are on li1, each covering an hd li1 track:
+Pins are on li1. Each holds a whole hd li1 track crossing, a 0.17 um square where a router can
+land an mcon (`tests/views.test`):
 
-| pin | position |
+| pin | crossing (x, y) |
 |---|---|
-| GATE | x = 0.69 |
-| D | x = 2.53 |
-| Q | x = 2.99 |
+| GATE | (0.69, 0.85) |
+| D | (2.53, 0.85) |
+| Q | (2.99, 4.25) |
 
 ## Area
 
