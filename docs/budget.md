@@ -7,7 +7,7 @@ children) of each stage through `tools/stage`.
 
 ## Runs
 
-Both runs are of `.ci/run` on a fresh clone of commit ea16b54, with a copy of the shared
+Both runs are of `.ci/run` on a fresh clone of commit 6b70bc2, with a copy of the shared
 folder beside it, on this machine (8 cores).
 
 - **8 cores**: HOME an empty folder.
@@ -17,11 +17,11 @@ The whole-run figures are from `time`.
 
 | stage | 8 cores: wall | 8 cores: CPU | 2 cores: wall | 2 cores: CPU |
 |---|---|---|---|---|
-| tcltest (246 tests) | 3.3 s | 3.3 s | 3.0 s | 3.0 s |
-| views (netlist, GDS, LEF of ug_latp_1, site LEF) | 0.8 s | 0.8 s | 0.8 s | 0.8 s |
-| area (LEF-size area check) | 0.0 s | 0.0 s | 0.1 s | 0.0 s |
-| signoff run signoff/ugard.toml | 8.5 s | 19.5 s | 9.8 s | 17.6 s |
-| whole `.ci/run` (apt, checks, make test) | 16.3 s | 27.2 s | 16.7 s | 24.5 s |
+| tcltest (260 tests) | 3.0 s | 3.0 s | 3.4 s | 3.4 s |
+| views (netlist, GDS, LEF of ug_latp_1, site LEF) | 0.6 s | 0.6 s | 0.8 s | 0.8 s |
+| area (LEF-size area check) | 0.0 s | 0.0 s | 0.1 s | 0.1 s |
+| signoff run signoff/ugard.toml | 8.1 s | 17.7 s | 9.5 s | 17.2 s |
+| whole `.ci/run` (apt, checks, make test) | 14.7 s | 24.3 s | 16.5 s | 24.3 s |
 
 ## Against the plan's budget (CPU-minutes, full library of 10 cells)
 

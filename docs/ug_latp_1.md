@@ -65,7 +65,7 @@ land an mcon (`tests/views.test`):
 | signoff's lvs figure `ug_latp_1.area_um2` | 17.517 um2 | the same |
 | signoff's spec row `ug_latp_1_area` (bounding box of every layer) | 21.312 um2 | see below |
 
-The figures are from `signoff run signoff/ugard.toml` and `make test` on commit ea16b54.
+The figures are from `signoff run signoff/ugard.toml` and `make test` on commit 6b70bc2.
 
 The spec row's measure takes in the n-well's 0.19 um past each side and the rails' 0.24 um
 past the top and bottom. The limit is stated against the kit cell's LEF-size area, so that
@@ -76,7 +76,7 @@ cells in the row.
 
 ## Sign-off
 
-On commit ea16b54, `signoff run signoff/ugard.toml` ended in SIGNOFF OPEN, with these checks
+On commit 6b70bc2, `signoff run signoff/ugard.toml` ended in SIGNOFF OPEN, with these checks
 passing for ug_latp_1:
 
 - **lock**
