@@ -2,19 +2,21 @@
 #
 #   ugard::frame CELL WIDTH CROSSINGS ?-ptaps {k ...}?
 #
-# WIDTH is in sites (template site_width). CROSSINGS lists the li1 x-extents {x0 x1} (um)
-# where the cell's own li1 crosses or runs along the VPWR line; the n+ tap under VPWR and its
-# li1 are laid in segments between them, li.3 clear of each (design review DR-6), and the
-# taps keep licon.14 from a poly contact the cell may put in a crossing. -ptaps names the sites whose
-# columns hold the p+ taps at both VGND edges (default: site 0); each sits inside the edge
-# keep-out of the template (DR-7).
+# WIDTH is in sites (template site_width), at least enough for one n+ tap clear of both
+# sides. CROSSINGS lists the li1 x-extents {x0 x1} (um) where the cell's own li1 crosses or
+# runs along the VPWR line; the n+ tap under VPWR and its li1 are laid in segments between
+# them, li.3 clear of each (design review DR-6), and the taps keep licon.14 from a poly
+# contact the cell may put in a crossing. -ptaps names the sites whose columns hold the p+
+# taps at both VGND edges (default: site 0); each sits inside the edge keep-out of the
+# template (DR-7). Every check, the room for an n+ tap among them, is made before painting.
 #
 # Paints: met1 rails (VGND, VPWR, VGND) with li1 rails and mcons along the VGND lines, the
 # n-well band, the n+ tap segments with their li1 and mcons under VPWR, the p+ tap columns,
 # and the implant bands as Magic mask hints (nsdm, psdm, hvtp as hd rows lay them); labels
 # the rails as ports VGND and VPWR; sets the boundary and the LEF properties. Inside Magic it
-# first makes CELL the edit cell. Returns a dict: width, height (um), crossings (x, um),
-# ntaps (segments, um), ptaps (columns, um), and the regions the cell's devices may use.
+# first makes CELL the edit cell. Returns a dict: width and height (um), crossings (the
+# extents, sorted), ntaps (each n+ tap's diffusion, um), ptaps (each p+ tap column's left
+# edge, um). The implant hints are also left in ugard::frame_hints for the tests.
 
 namespace eval ugard {}
 
