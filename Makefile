@@ -3,7 +3,7 @@
 #                 LEF from the layout scripts, the site LEF
 #   make test     the project's tests, then `make`, the area check that stands in for signoff's
 #                 area rows (signoff/pending), then `signoff run signoff/ugard.toml`; each
-#                 stage prints its wall and CPU time; signoff/pending is printed at the end
+#                 stage prints its wall and CPU time (.ci/run then prints signoff/pending)
 #   make update-views   copy the rebuilt LEF views over the committed ones under lef/
 #   make clean
 SHELL    := /bin/bash
@@ -68,7 +68,6 @@ test:
 	tools/stage area tools/check_area $(CELLS)
 	$(MAKE) signoff
 	@echo "--- stages"; cat build/stages.txt
-	@echo "--- signoff/pending"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
 
 update-views: views
 	cp build/lef/*.lef lef/

@@ -17,7 +17,7 @@ proc lef_frame {lef macro} {
     if {abs($h - [ugard::t height]) > 0.0005} {
         error "$macro is $h um tall, not [ugard::t height]"
     }
-    set f [open $lef r]; set text [read $f]; close $f
+    set text [join [ugard::_lines views $lef] \n]
     if {![regexp {\n\s*SITE\s+(\S+)\s*;} $text -> site]} {
         error "$macro names no SITE"
     }
@@ -56,7 +56,7 @@ foreach lef [lsort [glob -directory [file join $root lef] *.lef]] {
 # together (Magic writes a pin's polygon as several RECTs); an error if the pin has no li1
 # RECT. Only RECTs spanning the square's whole width count, so the answer errs short.
 proc pin_crossings {lef macro pin} {
-    set f [open $lef r]; set lines [split [read $f] \n]; close $f
+    set lines [ugard::_lines views $lef]
     set inm 0; set inp 0; set layer ""; set rects {}
     foreach line $lines {
         set w [regexp -all -inline {\S+} $line]
@@ -125,7 +125,7 @@ foreach {cell pins} {ug_latp_1 {D GATE Q}} {
 }
 
 test site-lef "lef/ugard_dbl.lef is the template's site" -body {
-    set f [open [file join $root lef ugard_dbl.lef] r]; set text [read $f]; close $f
+    set text [join [ugard::_lines views [file join $root lef ugard_dbl.lef]] \n]
     regexp {SITE\s+(\S+).*CLASS\s+(\S+)\s*;.*SYMMETRY\s+([^;]+);.*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> s c sym w h
     list $s $c [string trim $sym] [expr {abs($w - [ugard::t site_width]) < 1e-9}] [expr {abs($h - [ugard::t height]) < 1e-9}]
 } -result [list ugard_dbl CORE {X Y} 1 1]

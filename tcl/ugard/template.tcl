@@ -133,7 +133,7 @@ proc ugard::track_x {k} { return [expr {[t track_x0] + $k * [t track_x_pitch]}] 
 proc ugard::track_y {k} { return [expr {[t track_y0] + $k * [t track_y_pitch]}] }
 
 # ugard::sites_of WIDTH: how many sites a width in um makes; a width that is not a whole
-# number of sites (to 0.001 um) is an error.
+# number of sites (within 0.0005 um) is an error.
 proc ugard::sites_of {width} {
     if {![string is double -strict $width] || $width <= 0} {
         error "ugard::sites_of: '$width' is not a width"

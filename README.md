@@ -16,8 +16,8 @@ or not met yet is listed, a row each, in `signoff/pending`.
     make          # builds the library's views under build/: LVS netlists, GDS, LEF
     make test     # the project's tests, then `make`, then the library's sign-off
 
-`make test` prints the wall and CPU time of each stage and, at its end, `signoff/pending`.
-CI runs `.ci/run`, which installs what it uses and then runs `make test`.
+`make test` prints the wall and CPU time of each stage. CI runs `.ci/run`, which installs what
+it uses, runs `make test` and prints `signoff/pending`.
 
 ## Tools the project needs
 
