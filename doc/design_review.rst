@@ -1,0 +1,272 @@
+=============
+Design review
+=============
+
+This is the project's review table. It holds every finding of the design review of the plan
+(DR-1 to DR-14) and of the second review (DR-15 to DR-19), with its failing case, its severity,
+the fix or the reason for none, and what shows the fix holds. The second review was done by
+reading the plan and the specification, with nothing simulated. Its cases also came to the
+project as an issue. Where no test or run shows a fix yet, the row names the step of the plan
+that will (the plan, section 12) and the row of ``signoff/pending`` that keeps it open. Runs
+are named by command and commit.
+
+A finding is blocking when it would let a broken cell or a false pass through sign-off, major
+when it breaks a budget or a step of the flow, and minor otherwise. A fix is shown when a run
+or test shows it, in part when only some of it is shown, in work while its step is being built,
+and not built before that step starts. DR-12 changed the order of work, so it is kept rather
+than shown.
+
+Findings
+========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 8 24 6 24
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - status
+     - shown by
+   * - DR-1, runt rule blind to an idle-high gate
+     - ug_icgn_1 (GCLK = CLK | !latched GATE) idles high. With its latch bypassed, a GATE edge
+       in CLK's low phase dips GCLK from VDD, and a rule that counts only rises from 0 and
+       short high pulses reports no runts.
+     - blocking
+     - Runts are judged against the gate's idle level, read from its Liberty
+       ``clock_gating_integrated_cell``. SCE is swept too on test-enable gates, and
+       ug_icgn_1 gets a latch-bypass fault of its own.
+     - not built
+     - The plan, section 12, step 5 (ug_icgp_1 with the glitch bench and the bypass fault)
+       and step 8 (ug_icgn_1 and its bypass fault). Pending ``brief:bench:glitch`` and
+       ``brief:fault:icg_latch_bypass``.
+   * - DR-2, bisection with a flip-flop's pass rule, unbracketed searches unseen
+     - In ug_latp_1's setup search Q follows D before GATE closes, so every trial fails and
+       the end of the range goes into the Liberty file. In an ICG's setup with GATE low GCLK
+       must stand, yet a near-full runt passed, and signoff's ``arcs`` then fails the arc.
+     - major
+     - The pass rule depends on the output. A switching output may be pushed out by at most
+       10%, and a standing one may move by at most 10% of VDD. Each search simulates both
+       ends first and fails the cell when they do not bracket.
+     - not built
+     - The plan, section 12, step 3 (the characteriser). Pending
+       ``brief:char:characteriser``.
+   * - DR-3, sweep cases alone could never pass
+     - A device with no body tie fails LU.2 (nfet) or nwell.4 and LU.3 (pfet), and its
+       floating body fails LVS. About 64 sweep cases would fail for good and block
+       release 0.1.
+     - major
+     - Every sweep case carries its body tie, a tap beside it or a ring around it. The
+       tap-fault case is one whose only tie is the tap.
+     - in work
+     - TBD-PCELLS
+   * - DR-4, on-current bench could not fail
+     - signoff's default extraction has capacitance only, so the on-current ratio is 1.000
+       for every case. A wide 8-finger device strapped on li1 only loses a few percent to
+       li1 resistance and still passes.
+     - blocking
+     - ``parasitics = "rc"`` is locked in ``pcells.limits.toml``. One li1-only wide case is
+       compared with a calculation of its li1 drop.
+     - in work
+     - TBD-PCELLS
+   * - DR-5, cold variant broke wherever it met CI
+     - The kit has no tt -40 C Liberty file to read that corner's supply from. In CI,
+       ``[[rebuilt]]`` compared five committed Liberty files with two built ones, the
+       datasheets needed -40 C figures, and a cold-only pending row stood stale.
+     - major
+     - The template names each corner's supply file. ``[[rebuilt]]`` is listed per variant,
+       ``make cold`` builds the datasheets and the worst-over-temperature tables, each
+       Liberty file records the hash of its netlist, and cold-only rows are keyed
+       ``ugard-cold:``.
+     - in part
+     - The template holds the supply file of each of the five corners (``corner_supply``).
+       ``tests/corners.test`` checks every corner of both locked corner files against the kit
+       Liberty file it names, and its reader fails on missing and garbled files (32 tests,
+       passing on commit 6b70bc2). Still to come with the cold corners are ``[[rebuilt]]``
+       per variant, the netlist hash in each Liberty file, and the ``ugard-cold:`` rows.
+       Pending ``brief:corners:cold``.
+   * - DR-6, no way across the middle rail
+     - The first latch needs three nets to cross y = 2.72. The met1 VPWR rail blocks met1, a
+       full-length n+ tap's li1 blocks li1, and poly over the n+ tap forms a varactor
+       (poly.5).
+     - major
+     - ``ugard::frame`` takes the cell's crossings as li1 extents and lays the VPWR li1 and
+       n+ tap in segments between them. The least segment is the template's
+       ``ntap_least_segment``, clear of the sides by ``ntap_side_keepout``. The plan's
+       crossing pitch is not in the template, because crossings are extents, not tracks.
+     - shown
+     - The run on commit 6b70bc2. ug_latp_1 crosses three nets (GATE as poly, GN on a lane
+       over the tap column, X along the VPWR line). It passes drc (Magic's full rules and
+       the kit's KLayout deck) and lvs in ``signoff run signoff/ugard.toml``.
+       ``tests/primitives.test`` covers crossings near the sides, crossings too narrow,
+       nested crossings, and crossings that leave no room for a tap.
+   * - DR-7, kit cells above and below need edges the template did not fix
+     - Kit ndiff comes to 0.235 um from the VGND line and kit implants reach past it, while
+       the kit's tap cell keeps its p+ tap 0.32 um in. A p+ strip of ours under VGND breaks
+       difftap or implant rules against a kit cell above or below.
+     - major
+     - The template holds the edge keep-out (``ptap_y0``, ``ndiff_y0``, and
+       ``kit_edge_implant`` for the implants). The frame writes the implant bands as Magic
+       mask hints laid as the kit's cells lay them. The locked ``library.abuts`` names the
+       kit cells that signoff meets above and below.
+     - shown
+     - The run of ``signoff run signoff/ugard.toml`` on commit 6b70bc2, where signoff's
+       ``abutment`` passes. It places ug_latp_1
+       beside, above and below the locked ``library.abuts`` cells (tapvpwrvgnd_1, inv_1,
+       nand2_1, dfxtp_1, dlxtp_1) in every flip, and beside itself. Two abutment faults
+       found on the way led to the fix as built, a 0.19 um nsdm step at a four-cell corner and an nsdm
+       neck against the kit tap cell's psdm around VPWR. ``tests/template.test`` checks the
+       hint bands for overlap and for symmetry about y = 2.72.
+   * - DR-8, characterisation budget about seven times too low
+     - ug_latp_1 at one corner needs about 620 CPU-s of characterisation, not the 90 s
+       planned. Copies of the cell in one deck do not help, since 36 copies cost 1.65 times
+       as much per transistor as one.
+     - major
+     - Trials run in sequence in one session, with short transients and bisections seeded
+       from the neighbouring point. The target is 150 CPU-s a cell and corner, measured by
+       ``make bench-char``, with 5x5 delay grids if 7x7 does not fit.
+     - not built
+     - The plan, section 12, step 3 (``make bench-char``, 150 CPU-s a cell and corner).
+       Pending ``brief:char:characteriser``.
+   * - DR-9, the same bisections ran three times
+     - The timing bench ran in ``make`` for the datasheets and again under signoff at each
+       corner, after the characteriser had already searched the same constraints.
+     - major
+     - Benches run only under signoff, and the datasheets read signoff's
+       ``spec/values.csv``. Our cell's searches start from its Liberty value plus and minus
+       30%, in at most 5 steps.
+     - not built
+     - The plan, section 12, step 3 (benches run only under signoff). Pending
+       ``brief:char:characteriser``.
+   * - DR-10, faults ran last, in copies, with broad rebuilds
+     - signoff runs faults after every other check, each in a copy of the project with the
+       cores divided. A fault built with ``make`` re-characterised its cell at two corners
+       and re-routed the block, about 140 CPU-min in all.
+     - major
+     - Each fault has a narrow build and names its item. The PDN fault is a ``command``
+       fault that stops after PDN and runs the flow's rail test.
+     - in work
+     - TBD-PCELLS
+   * - DR-11, the register file as a block brings a fast corner and function checks
+     - A signed-off block needs a fast corner with min RC, whose ff Liberty file only
+       ``make cold`` writes. Its coverage, mutants and gate simulation add 15 to 60 CPU-min.
+     - major
+     - The block's fast corner takes the committed ff Liberty file, guarded by the netlist
+       hash. The block is several issues with its own budget line, measured before it joins
+       CI.
+     - not built
+     - Release 0.3 (the plan, section 12, step 8). Pending ``brief:block:regfile``.
+   * - DR-12, a block routed before any Liberty existed
+     - OpenROAD-flow-scripts reads ``ADDITIONAL_LIBS`` in synthesis and timing, so the block
+       could not run before the characteriser. The first and last steps also held three and
+       ten issues.
+     - major
+     - The characteriser comes before the block, and release 0.3 is an issue per cell, view
+       or block.
+     - kept
+     - The plan, section 12, steps 3 and 4. The pending rows ``ugard:logic``,
+       ``ugard:liberty``, ``ugard:arcs`` and ``ugard:routed`` put the characteriser before
+       the block.
+   * - DR-13, CI on a 2-core machine past CI's hard limit
+     - On the first plan's own figures the full library needs 275 to 335 minutes on 2 cores,
+       against CI's hard limit of 120.
+     - major
+     - Each stage has a CPU-minute budget, under 200 in total, and ``make test`` prints what
+       it uses. Each step measures its work on 2 cores (``taskset -c 0,1``).
+     - shown
+     - ``make test`` prints each stage's wall and CPU time (``tools/stage``). *Budget*,
+       section "Runs", records ``.ci/run`` on commit 6b70bc2 on 8 cores and under
+       ``taskset -c 0,1``, at 14.7 s and 16.5 s wall.
+   * - DR-14, the resizer could swap a cell for its kit twin
+     - ug_latp_1 and sky130_fd_sc_hd__dlxtp_1 have the same function and pins. If the
+       resizer swaps one for the other, the block no longer uses every row cell and
+       ``[routed]`` fails.
+     - major
+     - The kit's twins (``dl*``, ``sdlclkp*``) go on ``DONT_USE_CELLS`` in the block flow.
+     - not built
+     - The plan, section 12, step 4 (the block flow). Pending ``brief:block:cgreg``.
+   * - DR-15, pass rule for a switching output accepted a pulse cut short
+     - In ug_icgp_1's hold search GATE falls just after CLK rises. GCLK rises on time and
+       falls about 200 ps later when the latch resolves low, yet the rule passed it, so the
+       hold search settles on a value that permits runt clocks (a latch's Q can likewise switch and fall back after GATE closes).
+     - blocking
+     - The output must also keep its new value, GCLK as a full pulse until CLK's opposite
+       edge and Q until 2 ns after the latch closes. The characteriser and ``timing_CELL``
+       use the same rule.
+     - not built
+     - The plan, section 12, step 3 (the characteriser and the timing bench) and step 5
+       (ug_icgp_1's timing bench). Pending ``brief:char:characteriser`` and
+       ``brief:case:keeps_new_value``.
+   * - DR-16, no recovery or removal for reset and set latches
+     - RESET_B of ug_latrn_1 released 20 ps before GATE falls leaves the latch closing on 0
+       or hanging between levels, though setup and hold are met. Without recovery and removal
+       in the Liberty file, timing analysis reports nothing (ug_latsn_1 likewise with SET_B).
+     - blocking
+     - Recovery and removal of RESET_B and SET_B against GATE's closing edge, and their least
+       active pulse, are characterised and written to the Liberty file and the Verilog
+       ``specify`` block.
+     - not built
+     - The plan, section 12, step 6 (ug_latrn_1) and step 8 (ug_latsn_1). Pending
+       ``brief:cell:ug_latrn_1``, ``brief:cell:ug_latsn_1`` and
+       ``brief:case:recovery_removal``.
+   * - DR-17, glitch bench set no CLK slew
+     - With a 1.5 ns CLK fall, ug_icgp_1's latch opens while the AND still takes CLK as
+       high, so a legal GATE rise mid-phase glitches GCLK. A bench with a 50 ps edge prints
+       runts = 0 (ug_icgn_1 mirrors it on a slow rise).
+     - blocking
+     - The sweep runs at the fastest and the slowest CLK slew of the Liberty tables with the
+       lightest GCLK load, and prints the total runts over all runs.
+     - not built
+     - The plan, section 12, step 5 (the glitch bench with ug_icgp_1). Pending
+       ``brief:bench:glitch`` and ``brief:case:glitch_slow_clk``.
+   * - DR-18, no room for an nfet above a VGND p+ tap strip
+     - Stacking the least dimensions from the VGND edge (keep-out, contacted p+ tap,
+       difftap.3, nfet, difftap.9) needs 1.46 um, but the n-well starts at 1.305 um. That
+       leaves 0.205 um for a 0.36 um nfet in both halves.
+     - major
+     - p+ taps are short columns at the VGND edges, in sites that each cell names
+       (``ugard::frame -ptaps``) and counts in its width, joined to the rail by li1. The
+       template's ``ptap_*`` keys place them.
+     - shown
+     - The run of ``signoff run signoff/ugard.toml`` on commit 6b70bc2. ug_latp_1 is drawn
+       so (its site 0) and passes signoff's drc, lvs and abutment. ``tests/primitives.test`` covers ``-ptaps``.
+   * - DR-19, cold Liberty files could go stale unseen
+     - A corrected hold rule in the characteriser lengthens hold times, but CI rebuilds only
+       its two corners and every netlist hash in ff_n40C_1v95 still matches. The register
+       file's fast-corner timing then keeps the old, optimistic holds.
+     - blocking
+     - Each Liberty file records a second hash, of the characteriser's sources, settings and
+       model files, and CI fails when either hash differs.
+     - not built
+     - The plan, section 12, step 8 (the cold corners). Pending ``brief:corners:cold`` and
+       ``brief:case:stale_cold_liberty``.
+
+Found while building the first cell
+===================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - finding
+     - what was done
+   * - signoff's spec row ``ug_latp_1_area`` measures the bounding box of every layer
+       (21.312 um2 for 7 sites). The limit is stated in LEF-size area, and signoff's own lvs
+       figure is 17.517 um2.
+     - A ``tool:`` row in ``signoff/pending``. ``tools/check_area`` checks the LEF size
+       against the locked limit and stands in. It has its own tests (``tests/area.test``)
+       and is run by ``make test``.
+   * - signoff's Magic crashes (exit -11) with HOME unset, and our own Magic stops at
+       start-up without a HOME.
+     - The build gives Magic a HOME of its own under ``build/``. ``.ci/run`` gives an unset
+       or empty HOME a fresh folder.
+   * - A frame of 3 sites could never hold an n+ tap clear of both sides. The frame painted
+       before refusing, nested crossings were not merged, and the build driver read Magic's
+       whole command line as the cell name.
+     - Each was fixed, with its test in ``tests/primitives.test`` or ``tests/build.test``.
+   * - The 16-transistor latch (two clock inverters) could not be routed in 7 sites.
+       Split-gate t-gates need pads at two levels, and a neighbour's pad at 0.43 um pitch
+       cannot fit.
+     - The latch takes GATE and GN directly (14 transistors). GATE crosses the middle as one
+       poly column.
