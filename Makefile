@@ -1,11 +1,3 @@
-# ugard: the flow's entry points (architecture, section 4).
-#   make          the library's views under build/: LVS netlists from the schematics, GDS and
-#                 LEF from the layout scripts, the site LEF
-#   make test     the project's tests, then `make`, the area check that stands in for signoff's
-#                 area rows (signoff/pending), then `signoff run signoff/ugard.toml`; each
-#                 stage prints its wall and CPU time (.ci/run then prints signoff/pending)
-#   make update-views   copy the rebuilt LEF views over the committed ones under lef/
-#   make clean
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
@@ -21,10 +13,12 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEFS     := $(CELLS:%=build/lef/%.lef) build/lef/ugard_dbl.lef
 
-.PHONY: all views test tests signoff update-views clean
+SWEEP_SRC := tests/cases/pcell_sweep.tcl $(wildcard tcl/ugard/*.tcl)
+
+.PHONY: all views pcells test tests signoff signoff-pcells fingers update-views clean
 .DELETE_ON_ERROR:
 
-all: views
+all: views pcells
 
 views: $(NETLISTS) $(GDS) $(LEFS)
 
@@ -51,6 +45,23 @@ build/gds/$(1).gds build/lef/$(1).lef &: cells/$(1)/$(1).tcl $(PKG)
 endef
 $(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
 
+# ---- PRIMITIVE SWEEP ----
+# Every sweep cell is drawn in one Magic run; the reference netlists come from the same
+# list, written from the requested parameters.
+pcells: build/pcells/gds.stamp build/pcells/netlist.stamp
+
+build/pcells/gds.stamp: $(SWEEP_SRC) tcl/build_sweep.tcl
+	@mkdir -p build/pcells/gds build/log build/magic_home
+	rm -f build/pcells/gds/*.gds $@
+	HOME=$(abspath build/magic_home) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) tcl/build_sweep.tcl \
+	  > build/log/sweep.magic.log 2>&1 || { grep -h "build_sweep" build/log/sweep.magic.log >&2; exit 1; }
+	touch $@
+
+build/pcells/netlist.stamp: $(SWEEP_SRC) tcl/write_sweep_netlists.tcl
+	rm -f build/pcells/netlist/*.spice $@
+	tclsh tcl/write_sweep_netlists.tcl build/pcells/netlist
+	touch $@
+
 build/lef/ugard_dbl.lef: tcl/write_site_lef.tcl $(PKG)
 	@mkdir -p build/lef
 	tclsh tcl/write_site_lef.tcl $@
@@ -61,12 +72,24 @@ tests:
 signoff: views
 	tools/stage signoff signoff run signoff/ugard.toml
 
+signoff-pcells: pcells
+	tools/stage pcells signoff run signoff/pcells.toml
+
+# the extracted W, L and finger count of every sweep case against the request
+fingers: pcells
+	tools/stage extract signoff extract signoff/pcells.toml
+	tools/stage fingers tools/check_pcells build/extracted
+
+# The tests read the sweep's extracted netlists, so the views and the sweep come first.
 test:
 	@rm -f build/stages.txt
-	$(MAKE) tests
 	tools/stage views $(MAKE) views
+	tools/stage sweep $(MAKE) pcells
+	$(MAKE) fingers
+	$(MAKE) tests
 	tools/stage area tools/check_area $(CELLS)
 	$(MAKE) signoff
+	$(MAKE) signoff-pcells
 	@echo "--- stages"; cat build/stages.txt
 
 update-views: views

@@ -1,13 +1,3 @@
-# ugard: tests of the primitives' parameter checks and of the geometry they record
-# (tcl/ugard/fet.tcl, tap.tcl, frame.tcl, base.tcl), in tclsh, where every primitive records
-# its rectangles in ::ugard::shapes instead of painting.
-# Run from the repository root: tclsh tests/primitives.test
-#
-# Each limit is tried at the limit (passes) and one grid step (0.005 um) or one count past it
-# (fails with the primitive's message). A failing call must leave ::ugard::shapes empty.
-# Where a primitive picks the greater or lesser of two values, both orders are tried, by
-# changing one rule value for the test and restoring it afterwards.
-
 package require tcltest 2
 namespace import ::tcltest::*
 
@@ -93,6 +83,31 @@ test nfet-no-args {nfet with no parameters at all} -body {
     attempt {ugard::nfet}
 } -result {1 {ugard::nfet: missing parameter 'w'} 0}
 
+# Tcl's own number test takes NaN, Inf, hex and blanks (probe case S5).
+test nfet-w-nan {nfet w=NaN is not a number} -body {
+    attempt {ugard::nfet -w NaN}
+} -result {1 {ugard::nfet: w='NaN' is not a number} 0}
+
+test nfet-w-inf {nfet w=Inf is not a number} -body {
+    attempt {ugard::nfet -w Inf}
+} -result {1 {ugard::nfet: w='Inf' is not a number} 0}
+
+test nfet-w-hex {nfet w=0x1 is not a number} -body {
+    attempt {ugard::nfet -w 0x1}
+} -result {1 {ugard::nfet: w='0x1' is not a number} 0}
+
+test nfet-w-blank {nfet w=' 0.5' is not a number} -body {
+    attempt {ugard::nfet -w { 0.5}}
+} -result {1 {ugard::nfet: w=' 0.5' is not a number} 0}
+
+test nfet-nf-octal {nfet nf=010, which Tcl's expr reads as 8} -body {
+    attempt {ugard::nfet -w 0.42 -nf 010}
+} -result {1 {ugard::nfet: nf='010' is not an integer} 0}
+
+test nfet-origin-nan {nfet origin {NaN 0}} -body {
+    attempt {ugard::nfet -w 0.42 -origin {NaN 0}}
+} -result {1 {ugard::nfet: origin='NaN 0' is not a pair of numbers} 0}
+
 # --- l -------------------------------------------------------------------------------------
 test nfet-l-below {nfet l=0.145, one step below 0.15} -body {
     attempt {ugard::nfet -w 0.42 -l 0.145}
@@ -113,6 +128,20 @@ test nfet-l-most {nfet l=20 passes} -body {
 test nfet-l-off-grid {nfet l=0.1525} -body {
     attempt {ugard::nfet -w 0.42 -l 0.1525}
 } -result {1 {ugard::nfet: l=0.1525 is off the 0.005 um grid} 0}
+
+# special_nfet_01v8, the device under 0.42 um, has models for l from 0.15 up to but not
+# including 0.18 um: ngspice finds no model for l = 0.18 in signoff's decks.
+test nfet-special-l-most {nfet w=0.415 l=0.175 passes} -body {
+    passes {ugard::nfet -w 0.415 -l 0.175}
+} -result ok
+
+test nfet-special-l-above {nfet w=0.415 l=0.18, one step past the special nfet's models} -body {
+    attempt {ugard::nfet -w 0.415 -l 0.18}
+} -result {1 {ugard::nfet: l=0.18 is above 0.175 um for w=0.415 (sky130_fd_pr__special_nfet_01v8 has no model past it)} 0}
+
+test nfet-plain-l-long {nfet w=0.42 l=0.5 passes (nfet_01v8)} -body {
+    passes {ugard::nfet -w 0.42 -l 0.5}
+} -result ok
 
 # --- nf ------------------------------------------------------------------------------------
 test nfet-nf-0 {nfet nf=0} -body {
@@ -418,13 +447,27 @@ test pfet-well-word {pfet -well yes} -body {
     attempt {ugard::pfet -w 0.42 -well yes}
 } -result {1 {ugard::pfet: well='yes' is not an integer} 0}
 
-test pfet-well-1 {pfet -well 1: n-well difftap.8 (0.18) around the diffusion} -body {
+# The well is difftap.8 (0.18) around the diffusion, grown about its centre to nwell.1
+# (0.84) where w + 0.36 falls short of it: w = 0.48 is the least that needs no growth.
+proc pfet_well_margins {w} {
     ugard::reset
-    ugard::pfet -w 0.42
+    ugard::pfet -w $w
     lassign [lindex [layer_rects pdiff] 0] dx0 dy0 dx1 dy1
     lassign [lindex [layer_rects nwell] 0] nx0 ny0 nx1 ny1
-    list [expr {$dx0 - $nx0}] [expr {$dy0 - $ny0}] [expr {$nx1 - $dx1}] [expr {$ny1 - $dy1}]
-} -result {36 36 36 36}
+    list [expr {$dx0 - $nx0}] [expr {$dy0 - $ny0}] [expr {$nx1 - $dx1}] [expr {$ny1 - $dy1}] [expr {$ny1 - $ny0}]
+}
+
+test pfet-well-1 {pfet w=0.48 -well 1: n-well difftap.8 (0.18) around the diffusion, 0.84 tall} -body {
+    pfet_well_margins 0.48
+} -result {36 36 36 36 168}
+
+test pfet-well-grown {pfet w=0.475 -well 1, one step under 0.48: the well grows one grid step, above} -body {
+    pfet_well_margins 0.475
+} -result {36 36 36 37 168}
+
+test pfet-well-grown-least {pfet w=0.42 -well 1 (probe case S2): the well is 0.84 tall, not 0.78} -body {
+    pfet_well_margins 0.42
+} -result {36 42 36 42 168}
 
 test pfet-well-0 {pfet -well 0: no n-well} -body {
     ugard::reset
@@ -449,11 +492,11 @@ test pfet-nf-65 {pfet nf=65} -body {
 # and -well 1 the well reaches further on the sides and below, the bar further above.
 test pfet-bbox-union {pfet -gate top -well 1: bbox takes its sides from the well and its top from the bar} -body {
     ugard::reset
-    set d [ugard::pfet -w 0.42 -gate top]
+    set d [ugard::pfet -w 0.48 -gate top]
     set top 0
     foreach p [layer_rects poly] { set top [expr {max($top, [lindex $p 3])}] }
     list [dict get $d bbox] [lindex [layer_rects nwell] 0] $top
-} -result {{-36 -36 172 175} {-36 -36 172 120} 175}
+} -result {{-36 -36 172 187} {-36 -36 172 132} 187}
 
 test rect-union-orders {rect_union takes each side from whichever rectangle reaches further, in both orders} -body {
     list [ugard::rect_union {0 10 100 50} {-5 20 90 60}] [ugard::rect_union {-5 20 90 60} {0 10 100 50}]
@@ -535,11 +578,17 @@ test tap-well-p {tap -well 1 on a p tap} -body {
     attempt {ugard::tap -type p -length 1 -well 1}
 } -result {1 {ugard::tap: well=1 is for an n tap, type=p has none} 0}
 
-test tap-well-n {tap -well 1 on an n tap: n-well difftap.10 (0.18) around it} -body {
+test tap-well-n {tap -well 1 on an n tap of 1 um (probe case S3): n-well difftap.10 (0.18) along it, grown to nwell.1 (0.84) across it} -body {
     ugard::reset
     set d [ugard::tap -type n -length 1 -well 1]
     list [dict get $d bbox] [layer_rects nwell]
-} -result {{-36 -36 236 70} {{-36 -36 236 70}}}
+} -result {{-36 -67 236 101} {{-36 -67 236 101}}}
+
+test tap-well-n-vertical {tap -well 1 -dir v: the well is grown across the strip, in x} -body {
+    ugard::reset
+    ugard::tap -type n -length 1 -well 1 -dir v
+    layer_rects nwell
+} -result {{-67 -36 101 236}}
 
 test tap-mcon-word {tap -mcon 2} -body {
     attempt {ugard::tap -type p -length 1 -mcon 2}
@@ -576,6 +625,38 @@ test tap-contacts-one {a 0.745 um tap at pitch 0.34 holds 1 licon} -body {
     ugard::reset
     dict get [ugard::tap -type n -length 0.745] contacts
 } -result 1
+
+# -mcon 1 lays met1 over the mcons: m1.4 (0.03) across, m1.5 (0.06) past the end mcons, and
+# at least m1.6 (0.083 um2); a probe found mcons with no met1 at all.
+proc tap_met1 {args} {
+    ugard::reset
+    set d [ugard::tap {*}$args -mcon 1]
+    set m [dict get $d terminals met1]
+    lassign $m mx0 my0 mx1 my1
+    set ms [layer_rects mcon]
+    lassign [lindex $ms 0] ax0 ay0 - -
+    lassign [lindex $ms end] - - bx1 by1
+    set area [expr {($mx1 - $mx0) * ($my1 - $my0) * 0.005 * 0.005}]
+    list [llength [layer_rects metal1]] [expr {$ax0 - $mx0}] [expr {$ay0 - $my0}] [expr {$mx1 - $bx1}] [expr {$my1 - $by1}] [expr {$area >= 0.083 - 1e-9}]
+}
+
+test tap-mcon-met1-h {a 2.0 um tap along x: met1 0.06 past the end mcons, 0.03 across} -body {
+    tap_met1 -type p -length 2.0
+} -result {1 18 6 18 6 1}
+
+test tap-mcon-met1-v {a 2.0 um tap along y: the same, turned} -body {
+    tap_met1 -type n -length 2.0 -dir v
+} -result {1 6 18 6 18 1}
+
+test tap-mcon-met1-area {a 0.415 um tap with one mcon: met1 lengthened to m1.6} -body {
+    tap_met1 -type p -length 0.415 -dir v
+} -result {1 6 20 6 20 1}
+
+test tap-mcon-none {-mcon 0: no met1 and an empty met1 terminal} -body {
+    ugard::reset
+    set d [ugard::tap -type p -length 1]
+    list [llength [layer_rects metal1]] [dict get $d terminals met1]
+} -result {0 {}}
 
 test tap-vertical {tap -dir v runs along y} -body {
     ugard::reset
@@ -776,6 +857,52 @@ test frame-vpwr-clear-nested {crossing {0.6 0.8} inside {0.5 1.5}: the VPWR li1 
     expr {$r in {clear refused} ? "ok" : $r}
 } -result ok
 
+# --- VPWR li1 pieces (probe case S4) ----------------------------------------------------------
+# Each li1 piece on the VPWR line, as {x0 x1} in um: rectangles that overlap or touch are one.
+proc vpwr_pieces {} {
+    set mid [ugard::i [ugard::t row_height]]
+    set rects {}
+    foreach r [layer_rects locali] {
+        lassign $r x0 y0 x1 y1
+        if {$y0 <= $mid && $y1 >= $mid} { lappend rects [list $x0 $x1] }
+    }
+    set pieces {}
+    foreach r [lsort -integer -index 0 $rects] {
+        lassign $r a b
+        if {[llength $pieces] && $a <= [lindex $pieces end 1]} {
+            lset pieces end 1 [expr {max([lindex $pieces end 1], $b)}]
+        } else {
+            lappend pieces [list $a $b]
+        }
+    }
+    set out {}
+    foreach p $pieces { lappend out [list [format %.3f [ugard::um [lindex $p 0]]] [format %.3f [ugard::um [lindex $p 1]]]] }
+    return $out
+}
+
+test frame-vpwr-no-stub-left {4 sites, crossing {1.165 1.5}: the 0.17 um piece right of it (no tap, no mcon) is not laid} -body {
+    ugard::reset
+    ugard::frame c_f05 4 {{1.165 1.5}}
+    vpwr_pieces
+} -result {{0.000 0.995}}
+
+test frame-vpwr-no-stub-right {4 sites, crossing {0.34 0.675}: the 0.17 um piece left of it is not laid} -body {
+    ugard::reset
+    ugard::frame c_f07 4 {{0.34 0.675}}
+    vpwr_pieces
+} -result {{0.845 1.840}}
+
+# A piece with an mcon and no tap is laid when it is li.6 / 0.17 = 0.33 um long or more:
+# crossings {0.17 0.34} and {1.0 1.17} leave 0.51 to 0.83, and {1.01 1.18} 0.51 to 0.84.
+test frame-vpwr-mcon-piece {12 sites: a piece 0.32 um long with the mcon at 0.69 is dropped (li.6), one 0.33 um long is kept} -body {
+    ugard::reset
+    ugard::frame tcell 12 {{0.17 0.34} {1.0 1.17}}
+    set a [lindex [vpwr_pieces] 0]
+    ugard::reset
+    ugard::frame tcell 12 {{0.17 0.34} {1.01 1.18}}
+    list $a [lindex [vpwr_pieces] 0]
+} -result {{1.340 5.520} {0.510 0.840}}
+
 # --- p+ tap sites ----------------------------------------------------------------------------
 test frame-ptaps-empty {frame -ptaps {}} -body {
     attempt {ugard::frame tcell 7 {} -ptaps {}}
@@ -824,6 +951,24 @@ test frame-unknown-option {frame with an unknown option} -body {
 test frame-option-no-value {frame with -ptaps and no value} -body {
     attempt {ugard::frame tcell 7 {} -ptaps}
 } -result {1 {ugard::frame: parameters come in -key value pairs, got '-ptaps'} 0}
+
+# =============================== measure ===================================================
+
+test measure-keeps-nothing {ugard::measure returns the drawing's result and keeps none of its shapes} -body {
+    ugard::reset
+    ugard::tap -type p -length 1
+    set before $::ugard::shapes
+    set d [ugard::measure {ugard::nfet -w 0.42 -nf 2}]
+    list [dict get $d bbox] [expr {$::ugard::shapes eq $before}] [ugard::in_magic]
+} -result {{0 -26 222 110} 1 0}
+
+test measure-error {an error inside ugard::measure comes out, and the shapes are restored} -body {
+    ugard::reset
+    ugard::tap -type p -length 1
+    set before $::ugard::shapes
+    set code [catch {ugard::measure {ugard::nfet -w 0.42; ugard::nfet -w 0.1}} msg]
+    list $code $msg [expr {$::ugard::shapes eq $before}] $::ugard::measuring
+} -result {1 {ugard::nfet: w=0.1 is below 0.36 um} 1 0}
 
 # cleanupTests resets the counters: read the failures first.
 set failed $::tcltest::numTests(Failed)

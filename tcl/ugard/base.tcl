@@ -1,10 +1,9 @@
-# ugard: what every primitive shares: the parameter checker and the shape emitter.
-
 namespace eval ugard {
     # Every rectangle a primitive makes, as {layer x0 y0 x1 y1} in internal units, in the
     # order made. Magic paints them as they come; in tclsh the list is the whole output.
     variable shapes {}
     variable labels {}
+    variable measuring 0
 }
 
 # ugard::params PROC SPEC ARGLIST
@@ -15,6 +14,7 @@ namespace eval ugard {
 #   int     an integer, min <= v <= max
 #   enum    one of the words in min (a list); max unused
 #   point   a pair of lengths {x y}
+#   box     four lengths {x0 y0 x1 y1}, each side from min to max
 #   list    any Tcl list, checked by the caller
 # Nothing is painted before every key has passed; the message names the procedure, the
 # parameter, its value and the limit.
@@ -50,7 +50,7 @@ proc ugard::params {procname spec arglist} {
         }
         switch -- $kind {
             length {
-                if {![string is double -strict $v]} {
+                if {![is_number $v]} {
                     error "$procname: $key='$v' is not a number"
                 }
                 if {$min ne "" && $v < $min - 1e-9} {
@@ -64,7 +64,7 @@ proc ugard::params {procname spec arglist} {
                 }
             }
             int {
-                if {![string is integer -strict $v]} {
+                if {![regexp {^[-+]?(0|[1-9][0-9]*)$} $v]} {
                     error "$procname: $key='$v' is not an integer"
                 }
                 if {$min ne "" && $v < $min} {
@@ -83,13 +83,19 @@ proc ugard::params {procname spec arglist} {
                 if {[llength $v] != 2} {
                     error "$procname: $key='$v' is not a pair {x y}"
                 }
-                foreach c $v {
-                    if {![string is double -strict $c]} {
-                        error "$procname: $key='$v' is not a pair of numbers"
-                    }
-                    if {[catch {i $c}]} {
-                        error "$procname: $key=$v is off the [t grid] um grid"
-                    }
+                _on_grid $procname $key $v "a pair of numbers"
+            }
+            box {
+                if {[catch {llength $v} n] || $n != 4} {
+                    error "$procname: $key='$v' is not a box {x0 y0 x1 y1}"
+                }
+                _on_grid $procname $key $v "a box of numbers"
+                lassign $v x0 y0 x1 y1
+                if {$x1 - $x0 < $min - 1e-9 || $y1 - $y0 < $min - 1e-9} {
+                    error "$procname: $key=$v is [format %.3f [expr {$x1 - $x0}]] x [format %.3f [expr {$y1 - $y0}]] um, under $min um a side"
+                }
+                if {$max ne "" && ($x1 - $x0 > $max + 1e-9 || $y1 - $y0 > $max + 1e-9)} {
+                    error "$procname: $key=$v is over $max um a side"
                 }
             }
             list {
@@ -104,6 +110,24 @@ proc ugard::params {procname spec arglist} {
         dict set out $key $v
     }
     return $out
+}
+
+# Each of the numbers of a point or box parameter on the grid.
+proc ugard::_on_grid {procname key v what} {
+    foreach c $v {
+        if {![is_number $c]} {
+            error "$procname: $key='$v' is not $what"
+        }
+        if {[catch {i $c}]} {
+            error "$procname: $key=$v is off the [t grid] um grid"
+        }
+    }
+}
+
+# A decimal number as a parameter is written: Tcl's own test also takes NaN, Inf, hex and
+# surrounding blanks, which would pass into the returned device.
+proc ugard::is_number {v} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v]
 }
 
 # ugard::emit LAYER X0 Y0 X1 Y1 (internal units): record a rectangle and, inside Magic,
@@ -142,7 +166,25 @@ proc ugard::emit_label {text layer rect {portspec {}}} {
 }
 
 proc ugard::in_magic {} {
+    variable measuring
+    if {$measuring} { return 0 }
     return [expr {[info commands ::magic::paint] ne "" || [info exists ::MAGIC_VERSION] || [info commands ::drc] ne ""}]
+}
+
+# ugard::measure SCRIPT: runs SCRIPT in the caller with nothing painted and nothing kept,
+# and returns its result, so that a layout script can learn a drawing's extent first.
+proc ugard::measure {script} {
+    variable measuring
+    variable shapes
+    variable labels
+    set saved [list $shapes $labels]
+    set measuring 1
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        set measuring 0
+        lassign $saved shapes labels
+    }
 }
 
 # ugard::reset: forget what was emitted (tests, and each new cell).
@@ -161,6 +203,29 @@ proc ugard::rect_grow {r d} {
     lassign $r x0 y0 x1 y1
     return [list [expr {$x0-$d}] [expr {$y0-$d}] [expr {$x1+$d}] [expr {$y1+$d}]]
 }
+# A well rectangle grown about its centre to nwell.1 where it is narrower.
+proc ugard::well_rect {r} {
+    lassign $r x0 y0 x1 y1
+    set least [ri nwell.1]
+    if {$x1 - $x0 < $least} {
+        set d [expr {$least - ($x1 - $x0)}]
+        set x0 [expr {$x0 - $d / 2}]
+        set x1 [expr {$x0 + $least}]
+    }
+    if {$y1 - $y0 < $least} {
+        set d [expr {$least - ($y1 - $y0)}]
+        set y0 [expr {$y0 - $d / 2}]
+        set y1 [expr {$y0 + $least}]
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+proc ugard::rect_i {r} {
+    set out {}
+    foreach v $r { lappend out [i [format %.3f $v]] }
+    return $out
+}
+
 proc ugard::rect_um {r} {
     set out {}
     foreach v $r { lappend out [format %.3f [um $v]] }

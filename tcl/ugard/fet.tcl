@@ -1,20 +1,3 @@
-# ugard: fingered MOSFETs with shared diffusion.
-#
-#   ugard::nfet -w W ?-l L? ?-nf N? ?-origin {x y}? ?-sd {c n c ...}? ?-gate none|top|bottom?
-#               ?-area standardc|none? ?-inset {bottom top}?
-#   ugard::pfet  the same, plus ?-well 1|0? (paint the n-well margin, difftap.8)
-#
-# The diffusion is one strip of N fingers: region 0, gate 0, region 1, ... region N, left to
-# right from the origin (the strip's lower-left corner, um). W is per finger. Each region in
-# -sd is contacted ("c": licon and li1, licon.5a/5c, li.5) or not ("n": only the poly.2 gap
-# between two gates, or poly.7 at an end). With -gate top or bottom, every finger's poly
-# joins a bar on that side with a poly contact along it, so the fingers are one device.
-# -inset sets how far the contacts stay in from the strip's bottom and top edges (at least
-# licon.5c); the li1 on them runs li.5 past them, so a larger inset pulls the li1 in.
-# Returns a dict: bbox, terminals (sd0 .. sdN: li1 of contacted regions, diffusion of the
-# others; g0 .. g(N-1): each finger's poly; gate: the bar's li1 when there is one), device
-# (model, w, l, nf).
-
 namespace eval ugard {}
 
 proc ugard::nfet {args} {
@@ -57,6 +40,9 @@ proc ugard::_fet {kind arglist} {
     }
     if {$kind eq "nfet" && $area eq "none" && $w < [rule difftap.2] - 1e-9} {
         error "$name: w=$w is below [rule difftap.2] um outside a standard-cell area (difftap.2)"
+    }
+    if {$kind eq "nfet" && $w < [t nfet_special_below] - 1e-9 && $l > [t nfet_special_lmax] + 1e-9} {
+        error "$name: l=$l is above [t nfet_special_lmax] um for w=$w ([t nfet_special_model] has no model past it)"
     }
     foreach v $inset side {bottom top} {
         if {$v < [rule licon.5c] - 1e-9} {
@@ -101,6 +87,15 @@ proc ugard::_fet {kind arglist} {
         }
         lappend regions $rw
     }
+    # scnmos and scpmoshvt are locked in the sky130A tech, and Magic paints nothing for a
+    # locked type: poly over diffusion would then extract as a plain nfet_01v8 or pfet_01v8.
+    if {[in_magic]} {
+        tech unlock $chan
+        if {[tech layers $chan] in [tech lock]} {
+            error "$name: Magic keeps $chan locked, so the device would not be [expr {$kind eq "nfet" ? "the one asked for" : [t pfet_model]}]"
+        }
+    }
+
     set terms [dict create]
     set contacts {}
     set cx $x
@@ -182,8 +177,9 @@ proc ugard::_fet {kind arglist} {
     }
     if {$kind eq "pfet" && $well} {
         set m [ri difftap.8]
-        emit nwell [expr {$x - $m}] [expr {$y0 - $m}] [expr {$xend + $m}] [expr {$y1 + $m}]
-        set bbox [rect_union $bbox [list [expr {$x - $m}] [expr {$y0 - $m}] [expr {$xend + $m}] [expr {$y1 + $m}]]]
+        set nw [well_rect [list [expr {$x - $m}] [expr {$y0 - $m}] [expr {$xend + $m}] [expr {$y1 + $m}]]]
+        emit nwell {*}$nw
+        set bbox [rect_union $bbox $nw]
     }
     if {$kind eq "nfet"} {
         set model [expr {$w < [t nfet_special_below] - 1e-9 ? [t nfet_special_model] : [t nfet_model]}]

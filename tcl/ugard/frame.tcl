@@ -1,23 +1,3 @@
-# ugard: the double-height cell frame.
-#
-#   ugard::frame CELL WIDTH CROSSINGS ?-ptaps {k ...}?
-#
-# WIDTH is in sites (template site_width), at least enough for one n+ tap clear of both
-# sides. CROSSINGS lists the li1 x-extents {x0 x1} (um) where the cell's own li1 crosses or
-# runs along the VPWR line; the n+ tap under VPWR and its li1 are laid in segments between
-# them, li.3 clear of each (design review DR-6), and the taps keep licon.14 from a poly
-# contact the cell may put in a crossing. -ptaps names the sites whose columns hold the p+
-# taps at both VGND edges (default: site 0); each sits inside the edge keep-out of the
-# template (DR-7). Every check, the room for an n+ tap among them, is made before painting.
-#
-# Paints: met1 rails (VGND, VPWR, VGND) with li1 rails and mcons along the VGND lines, the
-# n-well band, the n+ tap segments with their li1 and mcons under VPWR, the p+ tap columns,
-# and the implant bands as Magic mask hints (nsdm, psdm, hvtp as hd rows lay them); labels
-# the rails as ports VGND and VPWR; sets the boundary and the LEF properties. Inside Magic it
-# first makes CELL the edit cell. Returns a dict: width and height (um), crossings (the
-# extents, sorted), ntaps (each n+ tap's diffusion, um), ptaps (each p+ tap column's left
-# edge, um). The implant hints are also left in ugard::frame_hints for the tests.
-
 namespace eval ugard {}
 
 proc ugard::frame {cell width crossings args} {
@@ -90,15 +70,26 @@ proc ugard::frame {cell width crossings args} {
     set pcgap [expr {[ri licon.14] - [ri li.3] + [ri licon.5a]}]
     set keep [i [t ntap_side_keepout]]
     set tmin [i [t ntap_least_segment]]
+    set ct [ri ct.1]
+    set lh [expr {[i [t li_rail_width]] / 2}]
+    set li_least [expr {int(ceil([rule li.6] / [t li_rail_width] / [t grid] - 1e-9))}]
     set segs {}
     set ntap_diffs {}
     foreach {a b} $edges {
-        if {$b - $a < [ri li.1]} { continue }
+        set a [expr {max($a, 0)}]
+        set b [expr {min($b, $W)}]
         # the tap's diffusion spans the segment, kept off the side edges
         set da [expr {$a <= 0 ? $keep : $a + $pcgap}]
         set db [expr {$b >= $W ? $W - $keep : $b - $pcgap}]
         set tap [expr {$db - $da >= $tmin}]
-        lappend segs [list [expr {max($a, 0)}] [expr {min($b, $W)}] $da $db $tap]
+        set mcons {}
+        for {set k 0} {$k < $width} {incr k} {
+            set cx [i [track_x $k]]
+            if {$cx - $ct / 2 >= $a && $cx + $ct / 2 <= $b} { lappend mcons $cx }
+        }
+        # A piece with neither tap nor mcon would float, and a short one breaks li.6.
+        if {!$tap && (![llength $mcons] || $b - $a < $li_least)} { continue }
+        lappend segs [list $a $b $da $db $tap $mcons]
         if {$tap} { lappend ntap_diffs [list $da $db] }
     }
     if {![llength $ntap_diffs]} {
@@ -120,8 +111,6 @@ proc ugard::frame {cell width crossings args} {
     set r2 [emit metal1 0 [expr {$H - $hw}] $W [expr {$H + $hw}]]
 
     # li1 rails with mcons along both VGND lines, one mcon per site as in hd cells.
-    set lh [expr {[i [t li_rail_width]] / 2}]
-    set ct [ri ct.1]
     foreach yc [list 0 $H] {
         emit locali 0 [expr {$yc - $lh}] $W [expr {$yc + $lh}]
         for {set k 0} {$k < $width} {incr k} {
@@ -138,13 +127,10 @@ proc ugard::frame {cell width crossings args} {
     set ntaps {}
     set ty0 [i [t ntap_y0]]
     foreach seg $segs {
-        lassign $seg a b da db tap
+        lassign $seg a b da db tap mcons
         emit locali $a [expr {$mid - $lh}] $b [expr {$mid + $lh}]
-        for {set k 0} {$k < $width} {incr k} {
-            set cx [i [track_x $k]]
-            if {$cx - $ct / 2 >= $a && $cx + $ct / 2 <= $b} {
-                emit mcon [expr {$cx - $ct / 2}] [expr {$mid - $lh}] [expr {$cx + $ct / 2}] [expr {$mid + $lh}]
-            }
+        foreach cx $mcons {
+            emit mcon [expr {$cx - $ct / 2}] [expr {$mid - $lh}] [expr {$cx + $ct / 2}] [expr {$mid + $lh}]
         }
         if {$tap} {
             set t [tap -type n -dir h -length [format %.3f [um [expr {$db - $da}]]] \

@@ -1,15 +1,3 @@
-# ugard: substrate and well taps.
-#
-#   ugard::tap -type p|n -length L ?-origin {x y}? ?-dir h|v? ?-pitch P? ?-mcon 0|1? ?-well 0|1?
-#
-# A tap strip licon.1 wide (0.17 um) and L long, from the origin (its lower-left corner, um),
-# running along x (h) or y (v): psubdiff (p+) or nsubdiff (n+), licons at P along it, each
-# licon.7 (0.12 um) in from the ends, and li1 over them running li.5 past the end licons.
-# With -mcon 1, mcons at ct.1 + ct.2 pitch on the li1 (to reach a met1 rail above it).
-# With -well 1 (n taps), the n-well around it (difftap.10).
-# L is at least two enclosures and a licon, and enough for the tap's least area (psd.10b,
-# nsd.10b). Returns a dict: bbox, terminals (li1, diff), contacts (how many licons).
-
 namespace eval ugard {}
 
 proc ugard::tap {args} {
@@ -57,6 +45,7 @@ proc ugard::tap {args} {
     set li [_tap_rect $dir $x $y $la $lb 0 $W]
     emit locali {*}$li
     set nm 0
+    set m1 {}
     if {$mcon} {
         set cp [expr {[ri ct.1] + [ri ct.2]}]
         set lroom [expr {$lb - $la}]
@@ -67,14 +56,22 @@ proc ugard::tap {args} {
             set a [expr {$m0 + $k * $cp}]
             emit mcon {*}[_tap_rect $dir $x $y $a [expr {$a + [ri ct.1]}] 0 $W]
         }
+        # met1 over the mcons: m1.4 across the strip, m1.5 past the end mcons, m1.6 area
+        set e4 [ri m1.4]
+        set e5 [ri m1.5]
+        set mr [_tap_rect $dir $x $y [expr {$m0 - $e4 - $e5}] [expr {$m0 + $mused + $e4 + $e5}] \
+            [expr {-$e4}] [expr {$W + $e4}]]
+        set m1 [_least_area $mr [rule m1.6] [expr {$dir eq "h"}]]
+        emit metal1 {*}$m1
     }
     set bbox $diff
     if {$well} {
         set m [ri difftap.10]
-        set bbox [rect_grow $diff $m]
+        set bbox [well_rect [rect_grow $diff $m]]
         emit nwell {*}$bbox
     }
-    return [dict create bbox $bbox terminals [dict create li1 $li diff $diff] \
+    if {[llength $m1]} { set bbox [rect_union $bbox $m1] }
+    return [dict create bbox $bbox terminals [dict create li1 $li diff $diff met1 $m1] \
         contacts $n mcons $nm]
 }
 

@@ -1,11 +1,3 @@
-# ugard: the cell template. Every number of the double-height frame lives here and nowhere
-# else; layout scripts, the LEF writer, the block flow and the tests read it through
-# `ugard::t KEY`. Lengths are in micrometres, measured from the cell's lower-left corner.
-#
-# The frame is two sky130_fd_sc_hd rows: the bottom half is an hd row in R0 (VGND at its
-# foot), the top half an hd row in MX, so VPWR runs along the middle (y = 2.72) and the cell
-# is symmetric about it in rails, wells and implants.
-
 namespace eval ugard {
     variable template [dict create \
         site_name           ugard_dbl \
@@ -32,6 +24,7 @@ namespace eval ugard {
         l                   0.15 \
         nfet_wmin           0.36 \
         nfet_special_below  0.42 \
+        nfet_special_lmax   0.175 \
         pfet_wmin           0.42 \
         nfet_model          sky130_fd_pr__nfet_01v8 \
         nfet_special_model  sky130_fd_pr__special_nfet_01v8 \

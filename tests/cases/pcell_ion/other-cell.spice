@@ -1,0 +1,3 @@
+* sweep_ring only
+.subckt sweep_ring D0 G0 S0 VSUB
+.ends sweep_ring
