@@ -59,8 +59,10 @@ Findings
      - major
      - Every sweep case carries its body tie, a tap beside it or a ring around it. The
        tap-fault case is one whose only tie is the tap.
-     - in work
-     - TBD-PCELLS
+     - shown
+     - ``signoff run signoff/pcells.toml`` on commit b8abb9e: drc and lvs pass on all five sweep
+       cells (165 cases, 674 devices), each case tied by its own tap or ring
+       (*Primitives and their sweep*).
    * - DR-4, on-current bench could not fail
      - signoff's default extraction has capacitance only, so the on-current ratio is 1.000
        for every case. A wide 8-finger device strapped on li1 only loses a few percent to
@@ -68,8 +70,10 @@ Findings
      - blocking
      - ``parasitics = "rc"`` is locked in ``pcells.limits.toml``. One li1-only wide case is
        compared with a calculation of its li1 drop.
-     - in work
-     - TBD-PCELLS
+     - shown
+     - The li1-only nfet of ``sweep_strap`` reads 0.868 at tt against 0.862 from the
+       calculated drop, and the li1-only pfet 0.857 against 0.890 (*On-current bench*). The
+       bench fails: the row is open on commit b8abb9e, and DR-20 gives why.
    * - DR-5, cold variant broke wherever it met CI
      - The kit has no tt -40 C Liberty file to read that corner's supply from. In CI,
        ``[[rebuilt]]`` compared five committed Liberty files with two built ones, the
@@ -146,8 +150,10 @@ Findings
      - major
      - Each fault has a narrow build and names its item. The PDN fault is a ``command``
        fault that stops after PDN and runs the flow's rail test.
-     - in work
-     - TBD-PCELLS
+     - in part
+     - The two faults of ``signoff/pcells.toml`` rebuild only the sweep (``make pcells``) and
+       name ``drc:sweep_stack`` and ``lvs:sweep_nfet``; both were caught on commit b8abb9e in
+       12 s. The faults of the cells and of the block come with their steps.
    * - DR-11, the register file as a block brings a fast corner and function checks
      - A signed-off block needs a fast corner with min RC, whose ff Liberty file only
        ``make cold`` writes. Its coverage, mutants and gate simulation add 15 to 60 CPU-min.
@@ -241,6 +247,22 @@ Findings
      - not built
      - The plan, section 12, step 8 (the cold corners). Pending ``brief:corners:cold`` and
        ``brief:case:stale_cold_liberty``.
+   * - DR-20, the on-current row cannot be met with one licon a region
+     - Magic's extraction of sky130A charges 185 ohm for each licon on n diffusion and 585 ohm
+       on p diffusion. A finger of 0.36 to 0.55 um has one licon in each region, and a region
+       between two gates carries two fingers' current, so at l = 0.15 every case of
+       ``sweep_nfet`` and ``sweep_pfet`` reads 0.867 to 0.947 at tt, whatever its straps.
+       The row asks for 0.95.
+     - blocking
+     - None yet. Two contact columns a region would halve the licon resistance at about
+       0.34 um more a region, and still leave narrow multi-finger pfets under 0.95 by our
+       estimate. The kit's model cards already hold a source and drain resistance (rdsw, 66
+       ohm um for the first nfet bin at tt), fitted to contacted devices, so the reference
+       may count the contacts once already. The specification's owner must say which
+       measure the row means.
+     - open
+     - ``pcells:spec:ion`` in ``signoff/pending``, with the figures of commit b8abb9e
+       (*On-current bench*).
 
 Found while building the first cell
 ===================================
@@ -270,3 +292,34 @@ Found while building the first cell
        cannot fit.
      - The latch takes GATE and GN directly (14 transistors). GATE crosses the middle as one
        poly column.
+
+Found while building the primitives
+===================================
+
+*Primitives and their sweep* gives each case with its test. In short:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - finding
+     - what was done
+   * - The fet procs painted ``scnmos`` and ``scpmoshvt``, which the sky130A tech keeps
+       locked, so outside the frame a pfet came out as ``pfet_01v8`` with no HVTP (probe case
+       S1).
+     - The procs unlock the type and fail if it stays locked. Every sweep cell is drawn
+       outside the frame.
+   * - A pfet well under nwell.1 for w under 0.48, an n tap's well 0.53 um across, a floating
+       VPWR li1 stub in the frame under li.6, and NaN, Inf, hex and blank numbers taken as
+       lengths (S2 to S5). ``ugard::tap -mcon 1`` laid no met1 (a second probe).
+     - Each fixed at the cause, with its test in ``tests/primitives.test``.
+   * - ``special_nfet_01v8`` has no model at l = 0.18 in signoff's decks, and the fet
+       primitive took any l.
+     - An nfet under w 0.42 takes l up to 0.175.
+   * - signoff's LVS merges parallel fingers before it compares W, and took ``nfet_01v8`` of
+       w 0.36 for ``special_nfet_01v8``.
+     - ``tools/check_pcells`` compares each case's finger count, W, L and model with the
+       request, and fails on either.
+   * - A bench deck with a net named ``vdd`` had ngspice wire the ports of a large subcircuit
+       to the wrong nodes, since signoff's header defines ``.param vdd``.
+     - The ``pcell_ion`` bench names its supply ``ion_vdd``. Later benches must do the same.

@@ -250,6 +250,9 @@ resistance, and the licons and diffusion make up the rest.
 Results at the three corners
 ============================
 
+``signoff run signoff/pcells.toml`` on commit b8abb9e, run by ``make test``. Each corner's
+table is ``build/signoff/pcells/spec/pcell_ion/CORNER/ion.tsv``.
+
 .. list-table::
    :header-rows: 1
 
@@ -261,12 +264,12 @@ Results at the three corners
    * - tt_025C_1v80
      - 0.8566
      - sweep_strap 2, pfet li1
-     - 120 of 165
+     - 121 of 165
      - 0.9765
    * - ss_125C_1v60
      - 0.8727
      - sweep_strap 2, pfet li1
-     - 86 of 165
+     - 87 of 165
      - 0.9822
    * - ff_n40C_1v95
      - 0.8455
@@ -281,8 +284,8 @@ Results at the three corners
      - under 0.95
      - least ratio
    * - sweep_nfet
-     - 50 of 64
-     - 0.8847 (case 48, w = 2.0, nf = 1)
+     - 51 of 64
+     - 0.8848 (case 48, w = 2.0, nf = 1)
    * - sweep_pfet
      - 43 of 64
      - 0.8670 (case 22, w = 0.55, nf = 7)
@@ -296,9 +299,10 @@ Results at the three corners
      - 3 of 3
      - 0.8566 (case 2)
 
-The sweep does not meet the specification. At l = 0.15, every case of ``sweep_nfet`` and
-``sweep_pfet`` reads under 0.95 at tt (0.867 to 0.947), metal straps and all. The licons and
-the diffusion, which no strap removes, account for most of it.
+The sweep does not meet the specification, and ``pcells:spec:ion`` stays in
+``signoff/pending``. At l = 0.15, every case of ``sweep_nfet`` and ``sweep_pfet`` reads under
+0.95 at tt (0.867 to 0.947), metal straps and all. The licons and the diffusion, which no
+strap removes, account for most of it.
 
 - A single nfet finger of w = 1.0 strapped with metal (``sweep_nfet`` case 32) has 82 ohm
   from S and 84 ohm from D in Magic's network. Its three licons make 62 ohm of that and its
@@ -306,7 +310,7 @@ the diffusion, which no strap removes, account for most of it.
 - A device of w 0.55 um or less has one licon in each region, 185 ohm (nfet) or 585 ohm
   (pfet). Magic's network gives 235 ohm from S and 240 ohm from D for a single nfet finger of
   w = 0.42 (case 16), and 660 and 665 ohm for the pfet of w = 0.42 (``sweep_pfet`` case 0),
-  10 to 15 ohm above the licon and the diffusion alone. These cases read 0.92 to 0.94.
+  10 to 15 ohm above the licon and the diffusion alone. These cases read 0.941 and 0.935.
 - Where a region lies between two gates, its licons carry two fingers' current, so the
   devices of w up to 1.0 read lower from 3 fingers on (down to 0.867 for the pfet of
   w = 0.55 and 7 fingers).
@@ -318,33 +322,29 @@ the diffusion, which no strap removes, account for most of it.
 The long devices (l = 0.5) draw less current and lose less to the same resistance. 34 of the
 56 cases of l = 0.5 pass at tt.
 
+The design review records this as DR-20: the kit's model cards already carry a source and
+drain resistance fitted to contacted devices, so whether the reference should count the
+licons is for the specification's owner.
+
 Runs
 ====
 
-Every figure ran on the work tree of the issue in progress, uncommitted. The extracted
-netlists are those of ``signoff extract signoff/pcells.toml`` on that tree.
+The bench's figures are from ``signoff run signoff/pcells.toml`` on commit b8abb9e. Before
+that commit the bench stopped with ngspice's "could not find a valid modelname" on the
+special nfets of l = 0.18, which have no model in signoff's decks; the primitive now takes l
+up to 0.175 under w 0.42, and the sweep's long special cases are l = 0.175. No case of
+``sweep_strap`` changed.
 
-The bench does not run to the end on the sweep as it stands. The 36 special nfet fingers of
-w = 0.36 and l = 0.18 (``sweep_nfet`` cases 8 to 15) have no model in ngspice, whose bins for
-``sky130_fd_pr__special_nfet_01v8`` run from l = 0.15 up to, not including, 0.18, so the
-bench fails with "could not find a valid modelname". Every figure of the bench above is from
-a run with those fingers at l = 0.1799, in both the extracted and the reference netlist. No
-case of ``sweep_strap`` changes. With a run folder RUN, for each corner:
+The calculation's resistances were read from ``build/extracted/sweep_strap.spice``, written
+by ``signoff extract signoff/pcells.toml`` on the tree of that commit before its last change
+(the taps' met1), which touches no path of a source or drain. Those of ``sweep_nfet`` cases
+16, 32 and 48 and ``sweep_pfet`` case 0 are the effective resistance between the port and the
+device terminal in each net's resistor network, solved from ``build/extracted/sweep_nfet.spice``
+and ``build/extracted/sweep_pfet.spice``.
 
-.. code-block:: sh
-
-   sed '/special_nfet_01v8/s/ l=0\.18$/ l=0.1799/' build/extracted/sweep_{nfet,pfet,stack,ring,strap}.spice > RUN/cells.spice
-   printf '.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 25\n.param vdd=1.8\n' > RUN/header.spice
-   SPICE_USERINIT_DIR=SPICEINIT SIGNOFF_DIR=RUN SIGNOFF_HEADER=RUN/header.spice SIGNOFF_NETLIST=RUN/cells.spice \
-       SIGNOFF_VDD=1.8 SIGNOFF_TEMP=25 SIGNOFF_CORNER=tt_025C_1v80 \
-       tclsh <(echo 'source benches/pcell_ion.tcl; set pcell_sweep::special_l 0.1799; pcell_ion::run')
-
-SPICEINIT holds a ``.spiceinit`` with signoff's lines (``set num_threads=1``,
-``set ng_nomodcheck``, ``set norefvalue``, ``set numdgt=10``, ``set ngbehavior=hsa``). The ss
-and ff runs take the ss and ff sections, 125 C and 1.6 V, and -40 C and 1.95 V. Each run takes
-22 s on one thread.
-
-The expected ratios are from ``ngspice -b strap_calc.sp``, with the same ``.spiceinit``:
+The expected ratios are from ``ngspice -b strap_calc.sp``, with a ``.spiceinit`` of the lines
+signoff writes for its own runs (``set num_threads=1``, ``set ng_nomodcheck``,
+``set norefvalue``, ``set numdgt=10``, ``set ngbehavior=hsa``):
 
 .. code-block:: spice
 
@@ -406,8 +406,3 @@ The expected ratios are from ``ngspice -b strap_calc.sp``, with the same ``.spic
    print i(vp0) i(vp1)/i(vp0) i(vp2)/i(vp0) i(vp3)/i(vp0) i(vp4)/i(vp0)
    .endc
    .end
-
-Magic's resistances per finger are read from ``build/extracted/sweep_strap.spice``. Those of
-``sweep_nfet`` cases 16, 32 and 48 and ``sweep_pfet`` case 0 are the effective resistance
-between the port and the device terminal in the resistor network of each net, solved from
-``build/extracted/sweep_nfet.spice`` and ``build/extracted/sweep_pfet.spice``.
