@@ -1,9 +1,3 @@
-# ugard: build one cell in Magic. Run from the project root:
-#   UGARD_CELL=CELL magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#         tcl/build_cell.tcl
-# (Magic's argv holds its whole command line, so the cell comes only from UGARD_CELL). Sources cells/CELL/CELL.tcl,
-# draws it with the ugard package and writes build/gds/CELL.gds and build/lef/CELL.lef.
-# Any error, a missing cell source among them, ends Magic with exit status 1 and a message.
 proc ugard_build_fail {msg} {
     puts stderr "build_cell: $msg"
     exit 1

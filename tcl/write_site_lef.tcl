@@ -1,5 +1,3 @@
-# ugard: write the LEF of the site ugard_dbl from the template. Generated file; run as
-#   tclsh tcl/write_site_lef.tcl OUTFILE
 lappend auto_path [file normalize [file join [file dirname [info script]]]]
 package require ugard
 if {[llength $argv] != 1} {

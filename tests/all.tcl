@@ -1,12 +1,3 @@
-# ugard: run every tests/*.test file, each in a tclsh process of its own, from the repository
-# root (the environment, PDK_ROOT with it, is passed through as it is).
-#   tclsh tests/all.tcl
-# Each file's tcltest line "FILE: Total N Passed N Skipped N Failed N" is printed; a file that
-# exits non-zero without a failed test in that line, or prints no such line, counts as one
-# failure, named. Skipped tests count as failed: a test that cannot run is not a pass.
-# The last line, "ugard: N passed, N failed" (N counts tests), also goes to
-# build/tests/summary.txt. Exit status 1 if anything failed, else 0.
-
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 cd $root

@@ -1,5 +1,3 @@
-# ugard: tests of tcl/ugard/area.tcl, the LEF-size area check that stands in for signoff's
-# spec row CELL_area (see signoff/pending). Run from the repository root: tclsh tests/area.test
 package require tcltest 2
 namespace import ::tcltest::*
 

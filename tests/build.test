@@ -1,14 +1,3 @@
-# ugard: tests of the cell build driver (tcl/build_cell.tcl) run through Magic, and of the
-# Makefile's views target with a cell that has no source.
-# Run from the repository root: tclsh tests/build.test
-# Needs Magic (`magic` on PATH, or $MAGIC) and the sky130A magicrc under PDK_ROOT; without
-# them these tests fail, they are not skipped. Each Magic run takes about a second.
-#
-# Runs that could write build outputs run in their own directories under build/tests/, with
-# the layout script copied from tests/cases/ and tcl/ linked, so that the real build/gds and
-# build/lef are not touched. The make test runs from the repository root and checks that the
-# build tree outside build/tests/ is the same after it as before.
-
 package require tcltest 2
 namespace import ::tcltest::*
 

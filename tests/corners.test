@@ -1,8 +1,3 @@
-# ugard: tests of tcl/ugard/corners.tcl.
-# Run from the repository root: tclsh tests/corners.test
-# Needs PDK_ROOT (the kit's sky130_fd_sc_hd Liberty files); without it the
-# kit supply tests fail, they are not skipped.
-
 package require tcltest 2
 namespace import ::tcltest::*
 

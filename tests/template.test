@@ -1,7 +1,3 @@
-# ugard: tests of the cell template (tcl/ugard/template.tcl), its accessors ugard::t, ugard::i
-# and ugard::rule, and of the frame's shapes against the template.
-# Run from the repository root: tclsh tests/template.test (tclsh only, no Magic).
-
 package require tcltest 2
 namespace import ::tcltest::*
 

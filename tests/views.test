@@ -1,6 +1,3 @@
-# ugard: the committed LEF views against the template: every cell is a whole number of
-# sites wide and the template's height tall, on the site ugard_dbl; the site LEF is the
-# template's. Run from the repository root: tclsh tests/views.test
 package require tcltest 2
 namespace import ::tcltest::*
 

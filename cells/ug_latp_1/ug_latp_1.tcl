@@ -1,17 +1,3 @@
-# ug_latp_1: layout. A positive-level t-gate D latch (VLSI Design, section 5.3, Fig. 5.11
-# with transmission gates), transparent while GATE is high, Q buffered outside the loop.
-# Drawn from the ugard primitives inside the double-height frame, 7 sites wide; run by
-# tcl/build_cell.tcl in Magic with the sky130A tech. Lengths in um, from the lower-left corner.
-#
-# Bottom half (an hd row, R0):   [VSS | GATE | GN]  invG1        [X | TG1 | DN | D | VSS]  TG1, invD
-# Top half (an hd row, MX):      [X | TG2 | Y | XB | VSS | X | XB]  TG2, inv3, inv2   [VSS | X | Q]  inv4
-#
-# Three nets cross the VPWR line. GATE crosses as poly: invG1's gate column runs on up into
-# TG2's pfet gate. GN climbs a li1 lane over the tap column to TG2's nfet gate. X runs along
-# the VPWR line on li1 from TG1's p contact to TG2's. Between the n and p rows of each half
-# the li1 has two levels (L by the nfets, U by the pfets); drains joining n to p run on met1
-# straps so that those levels stay free. Sources reach VGND on li1 and VPWR by met1 stubs.
-
 namespace eval ug_latp_1 {}
 
 proc ug_latp_1::draw {} {

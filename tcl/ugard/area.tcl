@@ -1,15 +1,3 @@
-# ugard: a cell's area as the library states it (its LEF SIZE), and the specification's bound
-# on it. This stands in for signoff's spec row CELL_area, which measures the bounding box of
-# every drawn layer (the n-well's overhang past the sides and the rails' half-width past the
-# top and bottom included), while the specification states its limits in LEF-size areas
-# (1.25 times the kit cell's Liberty area, which is its LEF size).
-#
-#   ugard::lef_size LEFFILE MACRO    -> {width height} in um, from MACRO's SIZE line
-#   ugard::spec_max LIMITSFILE ROW   -> the max of the [[spec]] row named ROW
-#   ugard::check_area LEFFILE MACRO LIMITSFILE -> dict area limit pass
-#
-# Every failure to read is an error naming the file (and line where there is one).
-
 namespace eval ugard {}
 
 # The lines of FILE; WHO names the caller in the error for a file that cannot be read.

@@ -1,15 +1,3 @@
-# ugard: signoff corners and the kit supply each one is checked against.
-#
-# read_corners reads the corner sets in signoff/corners-*.toml. It reads a small
-# subset of TOML, only what those files use: comments, [[corner]] tables and, in
-# each, the keys name, process, vdd, temp and lib. Anything else is an error.
-#
-# kit_supply reads the supply voltage from the header of a sky130_fd_sc_hd
-# Liberty file; corner_supply_file names the kit file for each corner, from the
-# template's corner_supply table.
-#
-# Plain Tcl 8.6; needs no Magic. Needs template.tcl sourced first.
-
 namespace eval ugard {}
 
 namespace eval ugard {

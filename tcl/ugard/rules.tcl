@@ -1,7 +1,3 @@
-# ugard: the SkyWater SKY130 rule values that the primitives use, each under its rule name
-# in the SkyWater design rules (periphery rules), in micrometres. Only rules that some
-# primitive reads are here; Magic's and KLayout's decks remain the judges of the layout.
-
 namespace eval ugard {
     variable rules [dict create \
         difftap.1   0.15  \

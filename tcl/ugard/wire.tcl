@@ -1,14 +1,3 @@
-# ugard: small wiring shapes for cell layout scripts, in micrometres.
-#
-#   ugard::r LAYER X0 Y0 X1 Y1           a rectangle of a Magic layer
-#   ugard::pcon CX CY ?AXIS?             a poly contact centred at (CX, CY): licon.1 square,
-#                                        poly pad licon.8 on the sides across AXIS and licon.8a
-#                                        along it, li1 li.5 past it along AXIS (v or h)
-#   ugard::mcon CX CY ?AXIS?             an mcon centred at (CX, CY) with its met1 pad, m1.4 on
-#                                        the sides and m1.5 along AXIS (the li1 is the caller's)
-# Each returns the rectangle (internal units) of the layer that other wiring joins: the li1
-# of a pcon, the met1 of an mcon.
-
 namespace eval ugard {}
 
 proc ugard::r {layer x0 y0 x1 y1} {

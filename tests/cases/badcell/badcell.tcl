@@ -1,7 +1,3 @@
-# badcell: a layout script with one bad primitive parameter, for tests/build.test. The frame
-# is good; the nfet's w=0.30 is below the template's nfet_wmin (0.36 um), so ugard::nfet
-# must stop the build with its message and no GDS may be written.
-
 namespace eval badcell {}
 
 proc badcell::draw {} {

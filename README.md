@@ -70,6 +70,21 @@ writes each reference netlist from the requested parameters (`tcl/write_sweep_ne
 `signoff/pcells.toml` signs them off: DRC, LVS, and the `pcell_ion` bench. `tools/check_pcells`
 compares each extracted case's finger count, W, L and model with the request.
 
+## Scripts
+
+Each runs from the repository root; `make` runs them as the flow needs.
+
+| script | usage | does |
+|---|---|---|
+| `tcl/build_cell.tcl` | `UGARD_CELL=CELL magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tcl/build_cell.tcl` | draws `cells/CELL/CELL.tcl` and writes `build/gds/CELL.gds` and `build/lef/CELL.lef`; any error ends Magic with status 1 (the cell comes only from UGARD_CELL, since Magic's argv holds its whole command line) |
+| `tcl/build_sweep.tcl` | `magic -dnull -noconsole -rcfile ... tcl/build_sweep.tcl` | draws every sweep cell into `build/pcells/gds/` |
+| `tcl/write_sweep_netlists.tcl` | `tclsh tcl/write_sweep_netlists.tcl DIR` | writes each sweep cell's reference netlist |
+| `tcl/write_site_lef.tcl` | `tclsh tcl/write_site_lef.tcl FILE` | writes the LEF of the site `ugard_dbl` from the template |
+| `tools/stage` | `tools/stage NAME COMMAND ...` | runs a stage and prints its wall and CPU time (user and system, with children); exits with the command's status |
+| `tools/check_area` | `tools/check_area CELL ...` | each cell's LEF size against its `CELL_area` row; stands in for signoff's area row (`signoff/pending`); exits 1 if a cell is over |
+| `tools/check_pcells` | `tools/check_pcells [DIR]` | each sweep case's extracted finger count, W, L and model against the request, from `DIR/CELL.spice` (default `build/extracted`); exits 1 on any difference or unreadable netlist |
+| `tests/all.tcl` | `tclsh tests/all.tcl` | runs every `tests/*.test` in a tclsh of its own; a skipped test counts as failed; the last line, `ugard: N passed, N failed`, also goes to `build/tests/summary.txt` |
+
 ## Layout of the repository
 
     tcl/ugard/        the package: template.tcl (every number of the frame), rules.tcl (rule
