@@ -3,7 +3,6 @@ namespace eval pcell_ion {
     # The supply net is not called vdd: the header defines .param vdd, and ngspice then wires
     # subcircuit ports on a net of that name to the wrong nodes.
     variable supply ion_vdd
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     # lines of an ngspice log that void its results
     variable errors {
         {(?i)^\s*(error|fatal)\y(?!\s*=)}
@@ -188,7 +187,6 @@ proc pcell_ion::log_temp {text} {
 
 # The printed drain currents of an ngspice log, as {cell side k} -> amperes.
 proc pcell_ion::currents {text} {
-    variable number
     set out {}
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -196,7 +194,7 @@ proc pcell_ion::currents {text} {
         if {![regexp -nocase {^i\(vd_(\w+)_([er])_([0-9]+)\)\s*=\s*(\S+)$} $line -> cell side k value]} {
             error "cannot read ngspice line: $line"
         }
-        if {![regexp $number $value] || ![string is double -strict $value]} {
+        if {![ugard::is_number $value]} {
             error "$cell case $k: current '$value' is not a number"
         }
         set key [list [string tolower $cell] [string tolower $side] $k]
@@ -279,7 +277,6 @@ proc pcell_ion::write {path text} {
 # ---- RUN ----
 # What signoff hands the bench, read and checked: dir header netlist text vdd temp.
 proc pcell_ion::inputs {} {
-    variable number
     set dir [file normalize [setting SIGNOFF_DIR]]
     set header [file normalize [setting SIGNOFF_HEADER]]
     set netlist [file normalize [setting SIGNOFF_NETLIST]]
@@ -287,10 +284,10 @@ proc pcell_ion::inputs {} {
     set text [read_input SIGNOFF_NETLIST $netlist]
     set vdd [setting SIGNOFF_VDD]
     set temp [setting SIGNOFF_TEMP]
-    if {![regexp $number $vdd] || $vdd <= 0} {
+    if {![ugard::is_number $vdd] || $vdd <= 0} {
         error "SIGNOFF_VDD '$vdd' is not a positive number"
     }
-    if {![regexp $number $temp]} {
+    if {![ugard::is_number $temp]} {
         error "SIGNOFF_TEMP '$temp' is not a number"
     }
     if {![file isdirectory $dir]} {

@@ -62,7 +62,7 @@ proc fingers::parse_device {path n text} {
             error "fingers: $where: no $key=: $text"
         }
         set value [dict get $params $key]
-        if {![string is double -strict $value]} {
+        if {![ugard::is_number $value]} {
             error "fingers: $where: $key='$value' is not a number: $text"
         }
         dict set dev $key $value
