@@ -15,10 +15,17 @@ LEFS     := $(CELLS:%=build/lef/%.lef) build/lef/ugard_dbl.lef
 
 SWEEP_SRC := tests/cases/pcell_sweep.tcl $(wildcard tcl/ugard/*.tcl)
 
-.PHONY: all views pcells test tests signoff signoff-pcells fingers update-views clean
+CORNERS   := tt_025C_1v80 ss_125C_1v60
+CHAR_SRC  := $(wildcard char/*.tcl) tcl/ugard/corners.tcl tcl/ugard/template.tcl signoff/corners-ci.toml
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS      := $(CORNERS:%=build/lib/ugard__%.lib)
+VERILOG   := $(CELLS:%=build/verilog/%.v)
+JOBS      ?= $(shell nproc)
+
+.PHONY: all views pcells char extract bench-char test tests signoff signoff-pcells fingers update-views clean
 .DELETE_ON_ERROR:
 
-all: views pcells
+all: views pcells char
 
 views: $(NETLISTS) $(GDS) $(LEFS)
 
@@ -66,10 +73,45 @@ build/lef/ugard_dbl.lef: tcl/write_site_lef.tcl $(PKG)
 	@mkdir -p build/lef
 	tclsh tcl/write_site_lef.tcl $@
 
+# ---- CHARACTERISATION ----
+# The netlist that signoff simulates again: Magic's extraction with wire resistance.
+extract: $(EXTRACTED)
+
+define extract_rule
+build/extracted/$(1).spice: build/gds/$(1).gds build/netlist/$(1).spice
+	@mkdir -p build/log
+	signoff extract signoff/ugard.toml $(1) > build/log/$(1).extract.log 2>&1 || { cat build/log/$(1).extract.log; exit 1; }
+endef
+$(foreach c,$(CELLS),$(eval $(call extract_rule,$(c))))
+
+# One ngspice session per cell and corner; make runs them side by side.
+define char_rule
+build/char/$(2)/$(1).dict: build/extracted/$(1).spice build/lef/$(1).lef $(CHAR_SRC)
+	@mkdir -p build/char/$(2)
+	tclsh char/main.tcl $(1) $(2)
+endef
+$(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call char_rule,$(c),$(k)))))
+
+build/lib/ugard__%.lib: $(foreach c,$(CELLS),build/char/%/$(c).dict) $(CHAR_SRC)
+	@mkdir -p build/lib
+	tclsh char/write_lib.tcl $* $@ $(foreach c,$(CELLS),build/char/$*/$(c).dict)
+
+build/verilog/%.v: build/lib/ugard__tt_025C_1v80.lib $(CHAR_SRC)
+	@mkdir -p build/verilog
+	tclsh char/write_verilog.tcl $* build/lib/ugard__tt_025C_1v80.lib $@
+
+char: $(LIBS) $(VERILOG)
+
+# CPU seconds of each cell and corner, one after another so that each stage is alone
+bench-char: $(EXTRACTED) $(CELLS:%=build/lef/%.lef)
+	@for c in $(CELLS); do for k in $(CORNERS); do \
+	  mkdir -p build/char/$$k; tools/stage char-$$c-$$k tclsh char/main.tcl $$c $$k || exit 1; \
+	done; done
+
 tests:
 	tools/stage tcltest tclsh tests/all.tcl
 
-signoff: views
+signoff: views char
 	tools/stage signoff signoff run signoff/ugard.toml
 
 signoff-pcells: pcells
@@ -80,20 +122,23 @@ fingers: pcells
 	tools/stage extract signoff extract signoff/pcells.toml
 	tools/stage fingers tools/check_pcells build/extracted
 
-# The tests read the sweep's extracted netlists, so the views and the sweep come first.
+# The tests read the extracted netlists of the sweep and the cells, so those come first.
 test:
 	@rm -f build/stages.txt
 	tools/stage views $(MAKE) views
 	tools/stage sweep $(MAKE) pcells
 	$(MAKE) fingers
+	tools/stage char $(MAKE) -j$(JOBS) char
 	$(MAKE) tests
 	tools/stage area tools/check_area $(CELLS)
 	$(MAKE) signoff
 	$(MAKE) signoff-pcells
 	@echo "--- stages"; cat build/stages.txt
 
-update-views: views
+update-views: views char
 	cp build/lef/*.lef lef/
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
 
 clean:
 	rm -rf build

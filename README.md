@@ -8,17 +8,21 @@ double-height cell frame), and the library builds double-height latches and inte
 gates from them.
 
 Built so far: the template and frame (`ugard_dbl` site, 0.46 x 5.44 um), the primitives of
-release 0.1 with their sweep, and `ug_latp_1`, a positive-level t-gate D latch (14
-transistors, 7 sites) with its schematic, layout, LEF and behavioural Verilog. What the brief
-asks for and is not built or not met yet is listed, a row each, in `signoff/pending`.
+release 0.1 with their sweep, the characteriser, and `ug_latp_1`, a positive-level t-gate D
+latch (14 transistors, 7 sites) with its schematic, layout, LEF, Liberty at the two CI
+corners and Verilog with a `specify` block, timed beside `sky130_fd_sc_hd__dlxtp_1`. What the
+brief asks for and is not built or not met yet is listed, a row each, in `signoff/pending`.
 
 ## The two commands
 
-    make          # builds the library's views under build/: LVS netlists, GDS, LEF, and the primitive sweep
-    make test     # the project's tests, then `make`, then both sign-off runs
+    make          # builds the library's views under build/: LVS netlists, GDS, LEF, the primitive
+                  # sweep, and the Liberty and Verilog of the CI corners
+    make test     # `make`, the project's tests, then both sign-off runs
 
 `make test` prints the wall and CPU time of each stage. CI runs `.ci/run`, which installs what
-it uses, runs `make test` and prints `signoff/pending`.
+it uses, runs `make test` and prints `signoff/pending`. `make bench-char` characterises each
+cell at each CI corner alone and prints its CPU seconds; `make update-views` copies the rebuilt
+LEF, Liberty and Verilog views over the committed ones.
 
 ## Tools the project needs
 
@@ -80,6 +84,10 @@ Each runs from the repository root; `make` runs them as the flow needs.
 | `tcl/build_sweep.tcl` | `magic -dnull -noconsole -rcfile ... tcl/build_sweep.tcl` | draws every sweep cell into `build/pcells/gds/` |
 | `tcl/write_sweep_netlists.tcl` | `tclsh tcl/write_sweep_netlists.tcl DIR` | writes each sweep cell's reference netlist |
 | `tcl/write_site_lef.tcl` | `tclsh tcl/write_site_lef.tcl FILE` | writes the LEF of the site `ugard_dbl` from the template |
+| `char/main.tcl` | `tclsh char/main.tcl CELL CORNER` | characterises a cell at a corner of `signoff/corners-ci.toml` (or `-cold`) from `build/extracted/CELL.spice`, in one ngspice session, into `build/char/CORNER/CELL.dict` |
+| `char/write_lib.tcl` | `tclsh char/write_lib.tcl CORNER OUT.lib DICT ...` | writes the Liberty library of a corner from the cells' results |
+| `char/write_verilog.tcl` | `tclsh char/write_verilog.tcl CELL LIB OUT.v` | writes a cell's Verilog model, its `specify` block read from the Liberty file |
+| `benches/timing.tcl` | run by signoff: `tclsh benches/timing.tcl CELL KITCELL` | setup, hold and pulse width by bisection, clock-to-output delay and energy per cycle of the cell and its kit cell, in one ngspice session |
 | `tools/stage` | `tools/stage NAME COMMAND ...` | runs a stage and prints its wall and CPU time (user and system, with children); exits with the command's status |
 | `tools/check_area` | `tools/check_area CELL ...` | each cell's LEF size against its `CELL_area` row; stands in for signoff's area row (`signoff/pending`); exits 1 if a cell is over |
 | `tools/check_pcells` | `tools/check_pcells [DIR]` | each sweep case's extracted finger count, W, L and model against the request, from `DIR/CELL.spice` (default `build/extracted`); exits 1 on any difference or unreadable netlist |
@@ -94,14 +102,18 @@ Each runs from the repository root; `make` runs them as the flow needs.
     tcl/              build_cell.tcl (Magic: one cell to GDS and LEF), build_sweep.tcl,
                       write_sweep_netlists.tcl, write_site_lef.tcl
     cells/CELL/       CELL.sch and CELL.sym (xschem), CELL.tcl (its layout script)
-    benches/          the bench commands signoff runs (pcell_ion.tcl)
-    lef/ verilog/     committed views; lef/ is compared with a rebuild by signoff's `rebuilt`
-    signoff/          ugard.toml, pcells.toml; the locked specification (ugard.limits.toml,
-                      pcells.limits.toml, corners-ci.toml, corners-cold.toml); pending
+    char/             the characteriser: settings.tcl (grid, thresholds, pass rules), cells.tcl,
+                      session.tcl (ngspice in pipe mode), wave.tcl, rules.tcl, search.tcl,
+                      bench.tcl, latch.tcl (the trials), liberty.tcl, libread.tcl, verilog.tcl,
+                      hash.tcl, main.tcl
+    benches/          the bench commands signoff runs (pcell_ion.tcl, timing.tcl)
+    lef/ lib/ verilog/  committed views, each compared with a rebuild by signoff's `rebuilt`
+    signoff/          ugard.toml, pcells.toml, rebuilt-ci.toml; the locked specification
+                      (ugard.limits.toml, pcells.limits.toml, corners-ci.toml, corners-cold.toml);
+                      pending
     tests/            tcltest files (*.test) run by tests/all.tcl; cases/ holds their inputs and
                       the sweep's list; faults/ the deliberate test bugs that signoff plants
     tools/            stage (times a stage), check_area, check_pcells
     doc/              the design review table, the budget, the cell and primitive notes
     build/            everything built; never committed
 
-`make update-views` copies rebuilt LEF views over the committed ones.
