@@ -123,10 +123,76 @@ Tables
      - supply energy of the edge, less half the load's C VDD^2 and the leakage
    * - leakage
      - six states of D, GATE and Q
-     - each state held 12 ns, the mean supply power over its last 4 ns
+     - each state held 12 ns, the mean supply power over its last 4 ns, at gmin 1e-15 (at
+       ngspice's default of 1e-12 the junction conductances draw several times the leakage)
 
 The energy of an output edge follows the convention of the kit's files, so that a falling
 output at a heavy load has a negative internal energy (the load's charge is returned).
+
+Cost
+====
+
+``make bench-char`` runs each cell and corner alone and prints its time. On commit 141ccf5:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, corner
+     - trials
+     - wall
+     - CPU
+   * - ug_latp_1, tt_025C_1v80
+     - 590
+     - 84.2 s
+     - 84.6 s
+   * - ug_latp_1, ss_125C_1v60
+     - 597
+     - 83.4 s
+     - 83.9 s
+
+The plan's target is 150 CPU-s a cell and corner, so the delay grid stays 7x7. The delay
+tables take 98 trials, the constraint tables about 280 with their searches, the pulse widths
+about 40, and the input pins, references and leakage the rest. A trial of a few
+nanoseconds costs 0.1 to 0.25 s.
+
+Results of ug_latp_1
+====================
+
+A few entries of ``lib/ugard__tt_025C_1v80.lib`` and ``lib/ugard__ss_125C_1v60.lib``, as
+written on commit a43fc72 (ps, fF, pW):
+
+.. list-table::
+   :header-rows: 1
+
+   * - entry
+     - tt_025C_1v80
+     - ss_125C_1v60
+   * - D to Q, rise / fall, at 0.01 ns and 0.5 fF
+     - 127.1 / 208.4
+     - 215.7 / 331.6
+   * - GATE to Q, rise / fall, at 0.01 ns and 0.5 fF
+     - 108.4 / 190.5
+     - 183.4 / 304.9
+   * - setup of D, rise / fall, at 0.01 ns and 0.01 ns
+     - 120.2 / 164.9
+     - 216.9 / 302.8
+   * - hold of D, rise / fall, at 0.01 ns and 0.01 ns
+     - -76.6 / -115.3
+     - -133.5 / -179.1
+   * - GATE pulse width at 0.01 ns
+     - 147.0
+     - 274.5
+   * - pin capacitance D / GATE
+     - 1.66 / 2.87
+     - 1.63 / 2.83
+   * - leakage, mean of six states
+     - 10.9
+     - 97.1
+
+In ``.ci/run`` on commit a43fc72, signoff's ``logic``, ``liberty`` and ``arcs`` pass for
+ug_latp_1 at both corners. ``arcs`` simulates one point of each table again and finds every
+delay and slew within 5% or 2 ps, every constraint working at its value and disturbed 30%
+short of it, and capacitance, energy and leakage within its factor of 1.35.
 
 Known pessimism
 ===============

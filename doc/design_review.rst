@@ -49,9 +49,14 @@ Findings
      - The pass rule depends on the output. A switching output may be pushed out by at most
        10%, and a standing one may move by at most 10% of VDD. Each search simulates both
        ends first and fails the cell when they do not bracket.
-     - not built
-     - The plan, section 12, step 3 (the characteriser). Pending
-       ``brief:char:characteriser``.
+     - in part
+     - ``char/rules.tcl`` and ``char/search.tcl``, with ``tests/char.test``: each rule just
+       past its limit both ways, searches that pass or fail at both ends or run the wrong
+       way round, and a window of failure on the passing side found by the search's two
+       probes (a narrower window can pass between them). In ``.ci/run`` on commit a43fc72,
+       signoff's ``arcs`` finds every setup, hold and pulse width of ug_latp_1 working at the
+       stated value and disturbed 30% short of it, at both CI corners. The ICG's rule comes
+       with ug_icgp_1 (pending ``brief:cell:ug_icgp_1``).
    * - DR-3, sweep cases alone could never pass
      - A device with no body tie fails LU.2 (nfet) or nwell.4 and LU.3 (pfet), and its
        floating body fails LVS. About 64 sweep cases would fail for good and block
@@ -87,9 +92,11 @@ Findings
      - The template holds the supply file of each of the five corners (``corner_supply``).
        ``tests/corners.test`` checks every corner of both locked corner files against the kit
        Liberty file it names, and its reader fails on missing and garbled files (32 tests,
-       passing on commit 6b70bc2). Still to come with the cold corners are ``[[rebuilt]]``
-       per variant, the netlist hash in each Liberty file, and the ``ugard-cold:`` rows.
-       Pending ``brief:corners:cold``.
+       passing on commit 6b70bc2). ``[[rebuilt]]`` is now listed per variant
+       (``signoff/rebuilt-ci.toml``), and each Liberty file records the hash of its netlist
+       and of the characteriser's inputs, which ``tests/hash.test`` compares with the tree
+       (commit a43fc72). Still to come with the cold corners are ``rebuilt-cold.toml`` and
+       the ``ugard-cold:`` rows. Pending ``brief:corners:cold``.
    * - DR-6, no way across the middle rail
      - The first latch needs three nets to cross y = 2.72. The met1 VPWR rail blocks met1, a
        full-length n+ tap's li1 blocks li1, and poly over the n+ tap forms a varactor
@@ -130,9 +137,10 @@ Findings
      - Trials run in sequence in one session, with short transients and bisections seeded
        from the neighbouring point. The target is 150 CPU-s a cell and corner, measured by
        ``make bench-char``, with 5x5 delay grids if 7x7 does not fit.
-     - not built
-     - The plan, section 12, step 3 (``make bench-char``, 150 CPU-s a cell and corner).
-       Pending ``brief:char:characteriser``.
+     - shown
+     - ``make bench-char`` on commit 141ccf5 gave 84.6 CPU-s for ug_latp_1 at tt_025C_1v80 and
+       83.9 at ss_125C_1v60 (590 and 597 trials), with 7x7 delay grids, so the grid stays
+       7x7. The budget note holds the figures.
    * - DR-9, the same bisections ran three times
      - The timing bench ran in ``make`` for the datasheets and again under signoff at each
        corner, after the characteriser had already searched the same constraints.
@@ -140,9 +148,11 @@ Findings
      - Benches run only under signoff, and the datasheets read signoff's
        ``spec/values.csv``. Our cell's searches start from its Liberty value plus and minus
        30%, in at most 5 steps.
-     - not built
-     - The plan, section 12, step 3 (benches run only under signoff). Pending
-       ``brief:char:characteriser``.
+     - shown
+     - ``timing_ug_latp_1`` runs only under signoff. Its searches of our cell start from
+       the committed Liberty value plus and minus 30% in 5 steps, and the bench fails when
+       that range does not bracket (``tests/timing.test``). The datasheets that will read
+       ``spec/values.csv`` come with release 0.3 (pending ``brief:views:datasheets``).
    * - DR-10, faults ran last, in copies, with broad rebuilds
      - signoff runs faults after every other check, each in a copy of the project with the
        cores divided. A fault built with ``make`` re-characterised its cell at two corners
@@ -153,7 +163,9 @@ Findings
      - in part
      - The two faults of ``signoff/pcells.toml`` rebuild only the sweep (``make pcells``) and
        name ``drc:sweep_stack`` and ``lvs:sweep_nfet``; both were caught on commit b8abb9e in
-       12 s. The faults of the cells and of the block come with their steps.
+       12 s. ``swap_d_gate`` rebuilds only ug_latp_1's netlist and layout and names
+       ``logic``; it was caught in 5 s by ``signoff run signoff/ugard.toml`` on the tree of
+       commit a43fc72. The faults of the ICGs and of the block come with their steps.
    * - DR-11, the register file as a block brings a fast corner and function checks
      - A signed-off block needs a fast corner with min RC, whose ff Liberty file only
        ``make cold`` writes. Its coverage, mutants and gate simulation add 15 to 60 CPU-min.
@@ -200,10 +212,14 @@ Findings
      - The output must also keep its new value, GCLK as a full pulse until CLK's opposite
        edge and Q until 2 ns after the latch closes. The characteriser and ``timing_CELL``
        use the same rule.
-     - not built
-     - The plan, section 12, step 3 (the characteriser and the timing bench) and step 5
-       (ug_icgp_1's timing bench). Pending ``brief:char:characteriser`` and
-       ``brief:case:keeps_new_value``.
+     - in part
+     - ``char::rules::switching`` serves the characteriser and ``timing_ug_latp_1``; the
+       test ``switch-falls-back`` of ``tests/char.test`` fails a Q that reaches the new
+       value and falls back. On ug_latp_1's extracted netlist at tt (commit 141ccf5), a
+       setup trial with D rising 110 ps before GATE falls (both edges 10 ps) gives a Q that
+       crosses 50% after 124.6 ps, within 10% of the 127.1 ps reference, and then falls
+       back. A rule without the keep clause would pass it. With the clause the setup is
+       120.2 ps. GCLK's rule comes with ug_icgp_1 (pending ``brief:case:keeps_new_value``).
    * - DR-16, no recovery or removal for reset and set latches
      - RESET_B of ug_latrn_1 released 20 ps before GATE falls leaves the latch closing on 0
        or hanging between levels, though setup and hold are met. Without recovery and removal
@@ -244,9 +260,12 @@ Findings
      - blocking
      - Each Liberty file records a second hash, of the characteriser's sources, settings and
        model files, and CI fails when either hash differs.
-     - not built
-     - The plan, section 12, step 8 (the cold corners). Pending ``brief:corners:cold`` and
-       ``brief:case:stale_cold_liberty``.
+     - in part
+     - Each Liberty file records ``ugard_netlist_sha256`` and ``ugard_inputs_sha256`` per
+       cell (``char/hash.tcl``). ``tests/hash.test`` fails on any committed ``lib/*.lib``
+       whose hashes the tree does not give, and shows a changed netlist and a changed
+       setting, each in a copy, reported as stale. The cold files will be checked by the same
+       test once ``make cold`` writes them (pending ``brief:corners:cold``).
    * - DR-20, the on-current row cannot be met with one licon a region
      - Magic's extraction of sky130A charges 185 ohm for each licon on n diffusion and 585 ohm
        on p diffusion. A finger of 0.36 to 0.55 um has one licon in each region, and a region
@@ -323,3 +342,35 @@ Found while building the primitives
    * - A bench deck with a net named ``vdd`` had ngspice wire the ports of a large subcircuit
        to the wrong nodes, since signoff's header defines ``.param vdd``.
      - The ``pcell_ion`` bench names its supply ``ion_vdd``. Later benches must do the same.
+
+Found while building the characteriser
+======================================
+
+*The characteriser* and *Timing bench of ug_latp_1* give the details.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - finding
+     - what was done
+   * - ngspice in pipe mode echoes each command after its prompt, so a marker sent with
+       ``echo`` is seen twice, and many of its errors go to stderr only.
+     - The session takes the marker only on a line of its own and reads the new part of
+       stderr after each marker. ``tests/char.test`` shows an unknown command failing.
+   * - ``ngspice -n`` skips the run folder's ``.spiceinit`` too, so ``wr_singlescale`` and
+       ``num_threads`` were not set.
+     - ngspice starts without ``-n`` in a folder with its own ``.spiceinit``, which it then
+       reads instead of one in HOME.
+   * - With ngspice's default gmin (1e-12 S) the leakage read 36 to 47 pW a state at tt,
+       where signoff's operating point at gmin 1e-15 gives 7 to 18 pW.
+     - The leakage trial runs at gmin 1e-15. The Liberty values now lie within 2% of
+       signoff's figures at that gmin (7.01 against 6.93 pW at worst, commit a43fc72).
+   * - With a slow GATE edge the D to Q delay is pushed out by more than 10% long before the
+       latch loses the data, so the setup at a 1.5 ns GATE transition is about half the
+       edge, where the kit's tables give a negative setup for dlxtp_1.
+     - Kept, since the value is safe and follows the plan's rule. signoff's ``arcs`` finds
+       the cell disturbed 30% short of it. Noted in *The characteriser*, Known pessimism.
+   * - ``signoff extract`` gives our cell wire resistance and the kit cell capacitance only,
+       so the timing bench compares unlike netlists, in the kit cell's favour.
+     - Stated in *Timing bench of ug_latp_1*. Every row of ug_latp_1 is met all the same.

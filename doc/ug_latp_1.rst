@@ -124,11 +124,42 @@ The stretch row (no larger than dlxtp_1, 15.0144 um2) is not met, because the ce
 wider than that. Each half spends one site on its in-cell p+ tap, which the kit's cells leave
 to tap cells in the row.
 
+Timing
+======
+
+The characteriser writes ug_latp_1 into ``lib/ugard__tt_025C_1v80.lib`` and
+``lib/ugard__ss_125C_1v60.lib`` (a ``latch`` group, as the kit writes its latches), and its
+``specify`` block into ``verilog/ug_latp_1.v``. *The characteriser* gives the tables and a few
+of their entries. *Timing bench of ug_latp_1* compares the cell with
+sky130_fd_sc_hd__dlxtp_1 in one ngspice session. At tt_025C_1v80 on commit a43fc72:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ug_latp_1
+     - dlxtp_1
+   * - setup, worse data edge
+     - 164.9 ps
+     - 204.3 ps
+   * - hold, worse data edge
+     - -78.0 ps
+     - -24.2 ps
+   * - GATE to Q, mean of rise and fall (0.053 ns, 3.4 fF)
+     - 202.5 ps
+     - 307.1 ps
+   * - energy per cycle, Q toggling
+     - 40.05 fJ
+     - 59.25 fJ
+
+Every timing row of the specification, the stretch rows too, is met at both CI corners.
+Our netlist carries wire resistance and the kit cell's capacitance only.
+
 Sign-off
 ========
 
-On commit 6b70bc2, ``signoff run signoff/ugard.toml`` ended in SIGNOFF OPEN. These checks
-passed for ug_latp_1:
+In ``.ci/run`` on commit a43fc72, ``signoff run signoff/ugard.toml`` ended in SIGNOFF OPEN.
+These checks passed for ug_latp_1:
 
 - lock
 - drc, with Magic's full rules and the kit's KLayout deck
@@ -138,13 +169,11 @@ passed for ug_latp_1:
 - abutment, side by side and above and below the locked kit cells tapvpwrvgnd_1, inv_1,
   nand2_1, dfxtp_1 and dlxtp_1, in every flip
 - original
-- rebuilt
+- logic, liberty and arcs, at both CI corners
+- rebuilt, of the LEF, Liberty and Verilog views
+- faults: ``swap_d_gate`` (D and GATE swapped in the schematic and the layout) fails logic
 
 These are still open, as ``signoff/pending`` lists:
 
-- logic, liberty and arcs, because there is no Liberty file yet
-- the timing rows, because there is no characteriser or timing bench yet
 - routed, because there is no block yet
 - the area row, as the ``tool:`` row above
-
-Timing is not characterised yet.
