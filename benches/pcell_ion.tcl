@@ -3,22 +3,8 @@ namespace eval pcell_ion {
     # The supply net is not called vdd: the header defines .param vdd, and ngspice then wires
     # subcircuit ports on a net of that name to the wrong nodes.
     variable supply ion_vdd
-    # lines of an ngspice log that void its results
-    variable errors {
-        {(?i)^\s*(error|fatal)\y(?!\s*=)}
-        {(?i)error:}
-        {simulation\(s\) aborted}
-        {interrupted due to error}
-        {Timestep too small}
-        {(?i)no such (command|vector)}
-        {is not a valid .* line, ignored}
-        {(?i)^\s*undefined parameter}
-        {Unable to open input file}
-        {could not find a valid modelname}
-        {(?i)^\s*too (few|many) parameters for subcircuit}
-        {(?i)unknown subckt}
-    }
 }
+source [file join $pcell_ion::root char session.tcl]
 lappend auto_path [file join $pcell_ion::root tcl]
 package require ugard
 source [file join $pcell_ion::root tests cases pcell_sweep.tcl]
@@ -150,7 +136,7 @@ proc pcell_ion::deck {cells header netlist text refpath vdd} {
 # ---- RESULTS ----
 # The error lines of an ngspice log.
 proc pcell_ion::log_errors {text} {
-    variable errors
+    set errors $char::session::errors
     set lines [split $text \n]
     set out {}
     for {set n 0} {$n < [llength $lines]} {incr n} {

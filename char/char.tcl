@@ -3,7 +3,7 @@ namespace eval char {
     variable root [file dirname $here]
 }
 
-foreach part {settings cells session wave rules search bench latch hash liberty libread verilog} {
+foreach part {settings files cells session wave rules search bench latch hash liberty libread verilog} {
     source [file join $char::here $part.tcl]
 }
 source [file join $char::root tcl ugard template.tcl]
@@ -268,7 +268,7 @@ proc char::hold_range {gslew dslew} {
 }
 
 proc char::setup_point {bench dir references load gslew dslew x} {
-    return [char::latch::setup_trial $bench $dir $gslew $dslew $x $load [dict get $references $dslew]]
+    return [char::latch::setup_trial $bench $dir $load [dict get $references $dslew] $gslew $dslew $x]
 }
 
 # The least enable pulse that stores LEVEL. No full-swing pulse is narrower than its own

@@ -4,6 +4,12 @@ namespace eval char::latch {
     variable gap 0.3e-9       ;# between edges that set up a state, for the inner nodes to settle
 }
 
+# The data pin, the enable, the enable's open level and the output.
+proc char::latch::pins {bench} {
+    set cell [dict get $bench cell]
+    return [list [dict get $cell data] [dict get $cell enable] [dict get $cell active] [dict get $cell output]]
+}
+
 # ---- SETTLING ----
 # Time allowed for the output to finish an edge launched at an input's 50% point. The
 # trial checks that it did, so a short allowance fails loudly rather than skewing a table.
@@ -52,10 +58,7 @@ proc char::latch::internal {bench wave t0 t1 load leakage} {
 # rise, fall ({delay slew}) and energy_rise, energy_fall.
 proc char::latch::through {bench slew load leakage} {
     variable watch
-    set cell [dict get $bench cell]
-    set data [dict get $cell data]
-    set enable [dict get $cell enable]
-    set active [dict get $cell active]
+    lassign [pins $bench] data enable active
     set half [expr {0.5 * [char::bench::ramp $bench $slew]}]
     set t1 [expr {$watch + $half}]
     set t2 [expr {$t1 + [settle $bench $slew $load] + $half}]
@@ -78,10 +81,7 @@ proc char::latch::opening {bench slew load leakage} {
     variable watch
     variable quick
     variable gap
-    set cell [dict get $bench cell]
-    set data [dict get $cell data]
-    set enable [dict get $cell enable]
-    set active [dict get $cell active]
+    lassign [pins $bench] data enable active
     set q2 [expr {0.5 * [char::bench::ramp $bench $quick]}]
     set half [expr {0.5 * [char::bench::ramp $bench $slew]}]
     set close1 [expr {$watch + $q2}]
@@ -107,24 +107,33 @@ proc char::latch::opening {bench slew load leakage} {
 }
 
 # ---- CONSTRAINTS ----
-# One setup trial: D makes edge DIR at its slew; the enable closes X later (negative: before).
-proc char::latch::setup_trial {bench dir gslew dslew x load reference} {
-    set cell [dict get $bench cell]
-    set rules [dict get $::char::settings rules]
+# Half edges of the enable and D, and the time of the earlier of two events X apart.
+proc char::latch::offsets {bench gslew dslew x} {
     set gh [expr {0.5 * [char::bench::ramp $bench $gslew]}]
     set dh [expr {0.5 * [char::bench::ramp $bench $dslew]}]
-    set base [expr {$::char::latch::watch + $dh + $gh + max(0.0, -$x)}]
-    set td $base
-    set tg [expr {$base + $x}]
+    return [list $gh $dh [expr {$::char::latch::watch + $dh + $gh + max(0.0, -$x)}]]
+}
+
+# The latch open, D holding the old value of edge DIR; D makes that edge at TD and the
+# enable closes at TG. Returns {time q}.
+proc char::latch::race {bench dir load gslew dslew td tg stop} {
+    lassign [pins $bench] data enable active output
+    set old [expr {$dir eq "rise" ? 0 : 1}]
+    set wave [char::bench::run $bench [dict create \
+        $data [list $old [list [list $td $dslew]]] \
+        $enable [list $active [list [list $tg $gslew]]]] $load $stop]
+    return [list [dict get $wave time] [char::bench::v $bench $wave $output]]
+}
+
+# One setup trial: D makes edge DIR at its slew; the enable closes X later (negative: before).
+proc char::latch::setup_trial {bench dir load reference gslew dslew x} {
+    set rules [dict get $::char::settings rules]
+    lassign [offsets $bench $gslew $dslew $x] gh dh td
+    set tg [expr {$td + $x}]
     set keep [expr {$tg + [dict get $rules keep_after_close_ns] * 1e-9}]
     set stop [expr {max($keep, $td + [settle $bench $dslew $load]) + 0.05e-9}]
-    set old [expr {$dir eq "rise" ? 0 : 1}]
-    set active [dict get $cell active]
-    set wave [char::bench::run $bench [dict create \
-        [dict get $cell data] [list $old [list [list $td $dslew]]] \
-        [dict get $cell enable] [list $active [list [list $tg $gslew]]]] $load $stop]
-    set q [char::bench::v $bench $wave [dict get $cell output]]
-    return [char::rules::switching [dict get $wave time] $q -vdd [dict get $bench vdd] -dir $dir \
+    lassign [race $bench $dir $load $gslew $dslew $td $tg $stop] time q
+    return [char::rules::switching $time $q -vdd [dict get $bench vdd] -dir $dir \
         -launch $td -reference $reference -keep $keep \
         -pushout [dict get $rules pushout] -band [dict get $rules band]]
 }
@@ -132,22 +141,13 @@ proc char::latch::setup_trial {bench dir gslew dslew x load reference} {
 # One hold trial: the enable closes, and D makes edge DIR X later (negative: before). Q must
 # stand at the old value.
 proc char::latch::hold_trial {bench dir load gslew dslew x} {
-    set cell [dict get $bench cell]
     set rules [dict get $::char::settings rules]
-    set gh [expr {0.5 * [char::bench::ramp $bench $gslew]}]
-    set dh [expr {0.5 * [char::bench::ramp $bench $dslew]}]
-    set base [expr {$::char::latch::watch + $dh + $gh + max(0.0, -$x)}]
-    set tg $base
-    set td [expr {$base + $x}]
+    lassign [offsets $bench $gslew $dslew $x] gh dh tg
+    set td [expr {$tg + $x}]
     set stop [expr {max($tg, $td) + max($gh, $dh) + [dict get $rules keep_after_close_ns] * 1e-9}]
-    set old [expr {$dir eq "rise" ? 0 : 1}]
-    set active [dict get $cell active]
-    set wave [char::bench::run $bench [dict create \
-        [dict get $cell data] [list $old [list [list $td $dslew]]] \
-        [dict get $cell enable] [list $active [list [list $tg $gslew]]]] $load $stop]
-    set q [char::bench::v $bench $wave [dict get $cell output]]
-    return [char::rules::standing [dict get $wave time] $q -vdd [dict get $bench vdd] -level $old \
-        -from 0 -until $stop -band [dict get $rules band]]
+    lassign [race $bench $dir $load $gslew $dslew $td $tg $stop] time q
+    return [char::rules::standing $time $q -vdd [dict get $bench vdd] \
+        -level [expr {$dir eq "rise" ? 0 : 1}] -from 0 -until $stop -band [dict get $rules band]]
 }
 
 # One pulse trial: the latch holds the opposite of LEVEL, D takes LEVEL, and the enable
@@ -186,9 +186,7 @@ proc char::latch::data_quiet {bench slew leakage} {
     variable watch
     variable quick
     variable gap
-    set cell [dict get $bench cell]
-    set data [dict get $cell data]
-    set active [dict get $cell active]
+    lassign [pins $bench] data enable active
     set vdd [dict get $bench vdd]
     set q2 [expr {0.5 * [char::bench::ramp $bench $quick]}]
     set half [expr {0.5 * [char::bench::ramp $bench $slew]}]
@@ -198,7 +196,7 @@ proc char::latch::data_quiet {bench slew leakage} {
     set stop [expr {$t2 + $half + 0.5e-9}]
     set wave [char::bench::run $bench [dict create \
         $data [list 0 [list [list $t1 $slew] [list $t2 $slew]]] \
-        [dict get $cell enable] [list $active [list [list $close $quick]]]] 0 $stop]
+        $enable [list $active [list [list $close $quick]]]] 0 $stop]
     set what [format "%s with the latch closed at slew %.4g ns" $data [expr {$slew * 1e9}]]
     settled $bench $wave $stop 0 $what
     set r0 [expr {$t1 - $half}]
@@ -213,16 +211,14 @@ proc char::latch::data_quiet {bench slew leakage} {
 # The enable toggling with D equal to Q, so that Q stands.
 proc char::latch::enable_quiet {bench slew leakage} {
     variable watch
-    set cell [dict get $bench cell]
-    set enable [dict get $cell enable]
-    set active [dict get $cell active]
+    lassign [pins $bench] data enable active
     set vdd [dict get $bench vdd]
     set half [expr {0.5 * [char::bench::ramp $bench $slew]}]
     set t1 [expr {$watch + $half}]
     set t2 [expr {$t1 + 2 * $half + 0.5e-9}]
     set stop [expr {$t2 + $half + 0.5e-9}]
     set wave [char::bench::run $bench [dict create \
-        [dict get $cell data] [list 0 {}] \
+        $data [list 0 {}] \
         $enable [list $active [list [list $t1 $slew] [list $t2 $slew]]]] 0 $stop]
     settled $bench $wave $stop 0 [format "%s toggling at slew %.4g ns" $enable [expr {$slew * 1e9}]]
     set a0 [expr {$t1 - $half}]
@@ -243,10 +239,7 @@ proc char::latch::enable_quiet {bench slew leakage} {
 # mean supply power over the last third of each hold.
 proc char::latch::leakage {bench} {
     variable quick
-    set cell [dict get $bench cell]
-    set data [dict get $cell data]
-    set enable [dict get $cell enable]
-    set active [dict get $cell active]
+    lassign [pins $bench] data enable active
     set inactive [expr {1 - $active}]
     set hold 12e-9
     # states in order: D enable Q, the enable given as open (1) or closed (0)

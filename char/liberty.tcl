@@ -48,6 +48,7 @@ namespace eval char::liberty {
 }
 
 source [file join $char::liberty::here settings.tcl]
+source [file join $char::liberty::here files.tcl]
 source [file join $char::liberty::here .. tcl ugard corners.tcl]
 
 proc char::liberty::Fail {msg} {
@@ -509,17 +510,5 @@ proc char::liberty::write {path libname corner cells} {
     append text $body
     append text "\}\n"
 
-    # a partial file is never left at PATH
-    set tmp $path.tmp
-    try {
-        set chan [open $tmp w]
-        fconfigure $chan -translation lf -encoding utf-8
-        puts -nonewline $chan $text
-        close $chan
-        file rename -force $tmp $path
-    } on error {msg opts} {
-        catch {close $chan}
-        file delete -force $tmp
-        return -options $opts $msg
-    }
+    char::files::write $path $text
 }

@@ -24,11 +24,7 @@ proc char::main {argv} {
     dict set results hashes [dict create netlist [char::hash::netlist $netlist] \
         inputs [char::hash::inputs $root [dict get $corner process] [char::hash::extra $corner]]]
 
-    set out [file join $root build char $cornername $cellname.dict]
-    set f [open $out.tmp w]
-    puts $f $results
-    close $f
-    file rename -force $out.tmp $out
+    char::files::write [file join $root build char $cornername $cellname.dict] "$results\n"
     puts [format "char: %s at %s: %d trials in %.1f s; wrote %s" $cellname $cornername \
         [dict get $results trials] [expr {([clock milliseconds] - $start) / 1000.0}] \
         [file join build char $cornername $cellname.dict]]

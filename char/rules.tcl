@@ -1,23 +1,30 @@
 namespace eval char::rules {}
 
+# The options of rule RULE: DEFAULTS overridden by ARGS, each key of NUMBERS a decimal number.
+proc char::rules::Options {rule defaults arguments numbers} {
+    set o [dict create {*}$defaults]
+    foreach {key value} $arguments {
+        if {![dict exists $o $key]} {
+            error "char::rules::$rule: unknown option $key"
+        }
+        dict set o $key $value
+    }
+    foreach key $numbers {
+        if {![ugard::is_number [dict get $o $key]]} {
+            error "char::rules::$rule: $key is '[dict get $o $key]', not a number"
+        }
+    }
+    return $o
+}
+
 # ---- OUTPUT THAT MUST SWITCH ----
 # Q must cross 50% in DIR after LAUNCH within (1 + pushout) times REFERENCE, reach the band
 # of its new rail, and stay in that band from then until KEEP (the new value is kept).
 # Returns {pass 0|1 delay D reason TEXT}.
 proc char::rules::switching {time q args} {
-    set o [dict create -vdd "" -dir "" -launch "" -reference "" -keep "" -pushout 0.10 -band 0.10]
-    foreach {key value} $args {
-        if {![dict exists $o $key]} {
-            error "char::rules::switching: unknown option $key"
-        }
-        dict set o $key $value
-    }
+    set o [Options switching {-vdd "" -dir "" -launch "" -reference "" -keep "" -pushout 0.10 -band 0.10} \
+        $args {-vdd -launch -reference -keep -pushout -band}]
     dict with o {}
-    foreach key {-vdd -launch -reference -keep} {
-        if {![ugard::is_number [dict get $o $key]]} {
-            error "char::rules::switching: $key is '[dict get $o $key]', not a number"
-        }
-    }
     if {${-dir} ni {rise fall}} {
         error "char::rules::switching: -dir is '${-dir}', not rise or fall"
     }
@@ -54,19 +61,8 @@ proc char::rules::switching {time q args} {
 # ---- OUTPUT THAT MUST STAND ----
 # Q holds LEVEL (0 or 1) over [FROM, UNTIL] and may move at most band x VDD from its rail.
 proc char::rules::standing {time q args} {
-    set o [dict create -vdd "" -level "" -from "" -until "" -band 0.10]
-    foreach {key value} $args {
-        if {![dict exists $o $key]} {
-            error "char::rules::standing: unknown option $key"
-        }
-        dict set o $key $value
-    }
+    set o [Options standing {-vdd "" -level "" -from "" -until "" -band 0.10} $args {-vdd -from -until -band}]
     dict with o {}
-    foreach key {-vdd -from -until -band} {
-        if {![ugard::is_number [dict get $o $key]]} {
-            error "char::rules::standing: $key is '[dict get $o $key]', not a number"
-        }
-    }
     if {${-level} ni {0 1}} {
         error "char::rules::standing: -level is '${-level}', not 0 or 1"
     }

@@ -15,8 +15,6 @@ namespace eval char::session {
         {could not find a valid modelname}
         {(?i)too (few|many) parameters for subcircuit}
         {(?i)unknown subckt}
-        {(?i)singular matrix}
-        {(?i)gmin stepping failed}
     }
 }
 

@@ -6,6 +6,7 @@ namespace eval char::verilog {
 }
 
 source [file join $char::verilog::here libread.tcl]
+source [file join $char::verilog::here files.tcl]
 
 proc char::verilog::Fail {msg} {
     return -code error -errorcode {CHAR VERILOG} $msg
@@ -141,17 +142,5 @@ proc char::verilog::write {path name libfile} {
         Fail "verilog of $name from $libfile: $msg"
     }
 
-    # a partial file is never left at PATH
-    set tmp $path.tmp
-    try {
-        set chan [open $tmp w]
-        fconfigure $chan -translation lf -encoding utf-8
-        puts -nonewline $chan $text
-        close $chan
-        file rename -force $tmp $path
-    } on error {msg opts} {
-        catch {close $chan}
-        file delete -force $tmp
-        return -options $opts $msg
-    }
+    char::files::write $path $text
 }
