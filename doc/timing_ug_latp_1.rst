@@ -165,8 +165,8 @@ Results
 ``signoff sim signoff/ugard.toml timing_ug_latp_1 --corner tt_025C_1v80`` and the same with
 ``--corner ss_125C_1v60``, on commit 141ccf5 with ``benches/timing.tcl`` not yet committed.
 The outputs are copied to ``tests/cases/timing/tt_025C_1v80.out`` and ``ss_125C_1v60.out``.
-Runs of the same bench on commit 16c681b, with the characteriser and the Liberty files then
-uncommitted, gave the same figures to the last digit printed.
+The bench's runs within ``.ci/run`` on a fresh clone of commit a7b7965 (8 cores, and
+``taskset -c 0,1``) printed every figure the same, to the last digit.
 
 .. list-table::
    :header-rows: 1
