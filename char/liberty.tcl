@@ -278,6 +278,8 @@ proc char::liberty::PinText {cell name pin arcs powers templatesVar} {
             foreach key {capacitance rise_capacitance fall_capacitance} {
                 append text "            $key : [Number "$what $key" [Get $pin $key $what]];\n"
             }
+            append text "            max_transition : [Number "char::settings max_transition" \
+                [Get $::char::settings max_transition "char::settings"]];\n"
             if {[dict exists $pin clock]} {
                 set clock [dict get $pin clock]
                 if {$clock ni {true false}} {
@@ -486,6 +488,10 @@ proc char::liberty::write {path libname corner cells} {
         Fail "char::settings units capacitance is not 1 and a unit: '$unit'"
     }
     append text "    capacitive_load_unit (1, \"$name\");\n"
+
+    # the slowest input edge of the tables, for the tools' slew repair
+    append text "    default_max_transition : [Number "char::settings max_transition" \
+        [Get $settings max_transition "char::settings"]];\n"
 
     # thresholds
     set thresholds [Get $settings thresholds "char::settings"]

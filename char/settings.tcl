@@ -16,6 +16,7 @@ set char::settings [dict create \
     constraint_slews {0.01 0.5 1.5} \
     pulse_slews {0.01 0.5 1.5} \
     max_capacitance 0.160227 \
+    max_transition 1.5 \
     grid_note "delay 7x7 (input transition x load) and constraints 3x3 (clock x data transition) on the kit's index points" \
     spice_options "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15" \
     rules {

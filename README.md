@@ -32,8 +32,9 @@ LEF, Liberty and Verilog views over the committed ones.
   off. `SIGNOFF OPEN` means every item that fails is listed in `signoff/pending`; `make test`
   fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 - Magic 8.3, xschem 3.4, netgen and ngspice, and the sky130A kit under `$PDK_ROOT`
-  (default `/opt/pdk`), as on the project's machines; `tclsh` 8.6 with tcltest, GNU make and
-  GNU time, which `.ci/run` installs.
+  (default `/opt/pdk`), as on the project's machines; OpenSTA (`sta`), Yosys and Icarus
+  Verilog, which the tests use to read the written Liberty and Verilog; `tclsh` 8.6 with
+  tcltest and tcllib, GNU make and GNU time, which `.ci/run` installs.
 
 ## The package
 
