@@ -1,11 +1,12 @@
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 PDK      ?= sky130A
 MAGIC    ?= magic
 XSCHEM   ?= xschem
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-export PDK_ROOT
+export PDK_ROOT FLOW_HOME
 
 CELLS    := ug_latp_1
 PKG      := $(wildcard tcl/ugard/*.tcl) tcl/build_cell.tcl
@@ -22,7 +23,11 @@ LIBS      := $(CORNERS:%=build/lib/ugard__%.lib)
 VERILOG   := $(CELLS:%=build/verilog/%.v)
 JOBS      ?= $(shell nproc)
 
-.PHONY: all views pcells char extract bench-char test tests signoff signoff-pcells fingers update-views clean
+# Yosys's abc can hang where TERM is unset and TMPDIR is long, as it may be in CI.
+BLOCK_FLOW = TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath blocks/cgreg/config.mk) NUM_CORES=$(JOBS)
+BLOCK_ODB  = build/blocks/cgreg/results/sky130hd/cgreg/base
+
+.PHONY: all views pcells char extract bench-char block block-rails test tests signoff signoff-pcells fingers update-views clean
 .DELETE_ON_ERROR:
 
 all: views pcells char
@@ -108,6 +113,34 @@ bench-char: $(EXTRACTED) $(CELLS:%=build/lef/%.lef)
 	  mkdir -p build/char/$$k; tools/stage char-$$c-$$k tclsh char/main.tcl $$c $$k || exit 1; \
 	done; done
 
+# ---- BLOCK ----
+# cgreg through OpenROAD-flow-scripts, from scratch. The rail test runs on the floorplan,
+# where a wrong PDN shows in seconds, and again on the routed block, where every cell is
+# placed.
+RAILS = openroad -no_init -exit blocks/rails_of_odb.tcl
+
+block: views
+	@mkdir -p build/log
+	rm -rf build/blocks/cgreg
+	$(BLOCK_FLOW) WORK_HOME=$(abspath build/blocks/cgreg) floorplan > build/log/cgreg.flow.log 2>&1 \
+	  || { tail -40 build/log/cgreg.flow.log; exit 1; }
+	RAILS_ODB=$(BLOCK_ODB)/2_floorplan.odb $(RAILS)
+	$(BLOCK_FLOW) WORK_HOME=$(abspath build/blocks/cgreg) finish >> build/log/cgreg.flow.log 2>&1 \
+	  || { tail -40 build/log/cgreg.flow.log; exit 1; }
+	RAILS_ODB=$(BLOCK_ODB)/6_final.odb $(RAILS)
+	python3 tools/routability --netlist $(BLOCK_ODB)/6_final.v \
+	  --route-log build/blocks/cgreg/logs/sky130hd/cgreg/base/5_2_route.log --cell ug_latp_1 \
+	  --lef lef/ug_latp_1.lef --lef $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
+	  --macro sky130_fd_sc_hd__dlxtp_1 --macro sky130_fd_sc_hd__dlclkp_1 | tee build/blocks/cgreg/routability.txt
+
+# the floorplan alone and its rail test, in a folder of its own
+block-rails: views
+	@mkdir -p build/log
+	rm -rf build/blocks/cgreg-rails
+	$(BLOCK_FLOW) WORK_HOME=$(abspath build/blocks/cgreg-rails) floorplan > build/log/cgreg-rails.flow.log 2>&1 \
+	  || { tail -40 build/log/cgreg-rails.flow.log; exit 1; }
+	RAILS_ODB=build/blocks/cgreg-rails/results/sky130hd/cgreg/base/2_floorplan.odb $(RAILS)
+
 tests:
 	tools/stage tcltest tclsh tests/all.tcl
 
@@ -131,6 +164,7 @@ test:
 	tools/stage char $(MAKE) -j$(JOBS) char
 	$(MAKE) tests
 	tools/stage area tools/check_area $(CELLS)
+	tools/stage block $(MAKE) block
 	$(MAKE) signoff
 	$(MAKE) signoff-pcells
 	@echo "--- stages"; cat build/stages.txt

@@ -165,7 +165,9 @@ Findings
        name ``drc:sweep_stack`` and ``lvs:sweep_nfet``; both were caught on commit b8abb9e in
        12 s. ``swap_d_gate`` rebuilds only ug_latp_1's netlist and layout and names
        ``logic``; it was caught in 5 s by ``signoff run signoff/ugard.toml`` on the tree of
-       commit a43fc72. The faults of the ICGs and of the block come with their steps.
+       commit a43fc72. ``no_pdn_hooks`` is a ``command`` fault: ``make block-rails`` runs the
+       floorplan alone and the rail test, and is caught in seconds (*The routed block
+       cgreg*, Rail test). The faults of the ICGs come with their steps.
    * - DR-11, the register file as a block brings a fast corner and function checks
      - A signed-off block needs a fast corner with min RC, whose ff Liberty file only
        ``make cold`` writes. Its coverage, mutants and gate simulation add 15 to 60 CPU-min.
@@ -183,9 +185,9 @@ Findings
      - The characteriser comes before the block, and release 0.3 is an issue per cell, view
        or block.
      - kept
-     - The plan, section 12, steps 3 and 4. The pending rows ``ugard:logic``,
-       ``ugard:liberty``, ``ugard:arcs`` and ``ugard:routed`` put the characteriser before
-       the block.
+     - The plan, section 12, steps 3 and 4. The characteriser landed first (commit
+       3313be3), and the block reads its Liberty file through ``ADDITIONAL_LIBS``
+       (*The routed block cgreg*).
    * - DR-13, CI on a 2-core machine past CI's hard limit
      - On the first plan's own figures the full library needs 275 to 335 minutes on 2 cores,
        against CI's hard limit of 120.
@@ -202,8 +204,10 @@ Findings
        ``[routed]`` fails.
      - major
      - The kit's twins (``dl*``, ``sdlclkp*``) go on ``DONT_USE_CELLS`` in the block flow.
-     - not built
-     - The plan, section 12, step 4 (the block flow). Pending ``brief:block:cgreg``.
+     - shown
+     - ``blocks/cgreg/config.mk`` puts ug_latp_1 and the twins on ``DONT_USE_CELLS``. The
+       routed block keeps its 16 ug_latp_1, and signoff's ``routed`` finds the cell used as
+       now drawn (*The routed block cgreg*, Results).
    * - DR-15, pass rule for a switching output accepted a pulse cut short
      - In ug_icgp_1's hold search GATE falls just after CLK rises. GCLK rises on time and
        falls about 200 ps later when the latch resolves low, yet the rule passed it, so the
@@ -374,3 +378,26 @@ Found while building the characteriser
    * - ``signoff extract`` gives our cell wire resistance and the kit cell capacitance only,
        so the timing bench compares unlike netlists, in the kit cell's favour.
      - Stated in *Timing bench of ug_latp_1*. Every row of ug_latp_1 is met all the same.
+
+Found while routing the first block
+===================================
+
+*The routed block cgreg* gives the details.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - finding
+     - what was done
+   * - After PDN only the tap cells are placed, so a rail test there sees no ug_latp_1.
+     - The rail test runs after the floorplan, where the measured fault shows on the hd tap
+       cells, and again on the routed block, where every cell is placed.
+   * - ug_latp_1's VPWR has met1 stubs that only touch the rail's edge, so a rule that asks
+       every shape of a supply pin to lie on a rail fails a good floorplan.
+     - The rule is per port: each port of a supply pin has a shape on a rail of its own net,
+       and no shape on another supply net's rail.
+   * - ug_latp_1's met1 straps take 17.9% of the cell's area in met1, against 4.7% in
+       dlxtp_1, and leave no met1 track that crosses the cell away from its rails.
+     - The block routes clean all the same. Moving straps to li1 is a layout change of its
+       own, not made here.

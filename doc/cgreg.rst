@@ -1,0 +1,187 @@
+=====================
+The routed block cgreg
+=====================
+
+cgreg is a small clock-gated register that places ug_latp_1 among the kit's hd cells and
+routes it, so that signoff's ``routed`` can check the double-height site, the rails and the
+pins in a real block. It holds two 8-bit words of ug_latp_1. Each word is written through
+its own clock gate, sky130_fd_sc_hd__dlclkp_1, until ug_icgp_1 exists. Kit flops register the
+write port and the read data, and a kit decoder and read mux sit around the latches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - clk
+     - input
+     - clock, 10 ns in the block's constraints
+   * - we, waddr
+     - input
+     - write enable and word address, registered on the rising edge
+   * - wdata[7:0]
+     - input
+     - write data, registered on the rising edge
+   * - raddr
+     - input
+     - read word address
+   * - rdata[7:0]
+     - output
+     - read data, registered on the rising edge
+
+A write opens the word's latches through its clock gate in the high phase after the edge that
+registered it, and they close on the falling edge with the registered data. The read mux and
+its flops see the latches' Q.
+
+Flow
+====
+
+``make block`` runs OpenROAD-flow-scripts (``$FLOW_HOME/Makefile``) on the sky130hd platform
+with ``blocks/cgreg/config.mk``, in ``build/blocks/cgreg/``. The platform is used where it
+lies. The configuration adds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - value
+   * - ``ADDITIONAL_LEFS``
+     - ``lef/ugard_dbl.lef`` (the site), ``lef/ug_latp_1.lef``
+   * - ``ADDITIONAL_LIBS``
+     - ``lib/ugard__tt_025C_1v80.lib``
+   * - ``ADDITIONAL_GDS``
+     - ``build/gds/ug_latp_1.gds``
+   * - ``ADDITIONAL_SITES``
+     - ``ugard_dbl``
+   * - ``DONT_USE_CELLS``
+     - ug_latp_1 and the kit's twins ``sky130_fd_sc_hd__dl*`` and ``sky130_fd_sc_hd__sdlclkp*``
+       (design review DR-14); the RTL instantiates the cells it uses
+   * - ``CORE_UTILIZATION``, ``CORE_MARGIN``
+     - 30%, 4 um
+   * - ``PRE_PDN_TCL``, ``POST_PDN_TCL``
+     - the PDN hooks below
+   * - ``OR_SEED``
+     - 1
+
+``initialize_floorplan -additional_sites ugard_dbl`` lays a ugard_dbl row every 5.44 um on
+an R0 hd row, alternately N and FS. Detailed placement puts each ug_latp_1 on one of them,
+with hd rows of kit cells beside, above and below it.
+
+PDN hooks
+=========
+
+The platform's PDN script makes a met1 followpin rail from every row. Once double-height rows
+exist it puts VPWR on a rail where the hd rows need VGND. ``blocks/cgreg/pre_pdn.tcl`` takes
+the ugard_dbl rows out before ``pdngen``, and ``blocks/cgreg/post_pdn.tcl`` lays them again
+after it, with the same names, origins, orientations and site counts.
+
+Rail test
+=========
+
+``blocks/check_rails.tcl`` (``ugard_rails::check``, run in OpenROAD by
+``blocks/rails_of_odb.tcl``) takes every placed instance's supply pins and the block's met1
+special wires. Each port of a VGND or VPWR pin must have a met1 shape on a rail of its own net
+(with an overlap of nonzero area) and no shape on a rail of another supply net. Each bad pin
+gets a line naming the instance, its master, the pin, its net and the rail's net and y, and
+the test then fails. A block with no supply pin, no met1 rail or an unconnected supply pin
+fails too. The rule is per port and not per shape, because ug_latp_1's VPWR has met1 stubs
+that only touch the rail's edge.
+
+``make block`` runs it twice. After the floorplan (with the PDN) only the tap cells are placed,
+and that is where a wrong PDN shows, in seconds. On the routed block every cell is placed.
+``make block-rails`` runs the floorplan alone from scratch, in a folder of its own, and then
+the rail test. It is the command of the fault ``no_pdn_hooks``
+(``tests/faults/no_pdn_hooks.patch``), which drops the two hooks from ``config.mk``. Without
+them the floorplan puts the hd tap cells' VGND on VDD rails, for example
+``TAP_TAPCELL_ROW_22_21 (sky130_fd_sc_hd__tapvpwrvgnd_1) VGND, net VSS: on the VDD rail at y
+43.520 um``, 15 pins in all. ``tests/rails.test`` covers the test on hand-written DEFs: a good
+floorplan, rails of the two nets swapped, a cell one hd row off, a rail split between the
+nets in both orders, a pin just on and just off a rail's edge, a pin on no rail, and a missing
+or garbled input.
+
+Results
+=======
+
+On the tree of commit a12f3e4 (the commit that adds the block), ``make block`` took 75 s of
+wall time on 8 cores. The flow's own stages took 39 s, of which the detailed route took 10 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - instances (fill and tap cells included)
+     - 348
+   * - ug_latp_1, dlclkp_1, dfxtp_1
+     - 16, 2, 18
+   * - kit tap cells (tapvpwrvgnd_1)
+     - 30
+   * - hold buffers the resizer added (clkdlybuf4s25_1)
+     - 19
+   * - design area, utilization
+     - 1162 um2, 46%
+   * - worst slack, total negative slack (tt, 10 ns)
+     - 0.00, 0.00 ns
+   * - rail test after PDN, on the routed block
+     - 60 pins of 30 instances, 696 pins of 348 instances, on 19 met1 rails
+
+The rows of the routed block alternate N and FS every 5.44 um. Each ug_latp_1 stands with its
+VGND on an R0 hd row, FS cells mirrored, and kit cells lie beside, above and below it
+(``final_placement`` in the flow's reports).
+
+Run twice from scratch, the flow gave the same database at every stage (the same sha1sums in
+its log), so the block is reproducible with ``OR_SEED = 1``.
+
+In ``signoff run signoff/ugard.toml`` on the same tree, ``routed`` passes: the block uses
+ug_latp_1 as now drawn, Magic's full rules and the kit's KLayout deck find no violation in the
+whole block, where kit cells abut ours above and below, and LVS matches 1174 devices. The
+faults ``no_pdn_hooks`` and ``swap_d_gate`` are both caught.
+
+Routability
+===========
+
+``tools/routability`` reads the final Verilog netlist, the detailed router's log and the cells'
+LEF. ``make block`` prints it into ``build/blocks/cgreg/routability.txt``. From the run above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - ug_latp_1 instances, signal pins, pins connected
+     - 16, 48, 48
+   * - nets that reach ug_latp_1's pins
+     - 28
+   * - detailed route, optimization iterations
+     - 2
+   * - violations after each iteration
+     - 17, then 0
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size (um)
+     - met1 of signal pins and obstructions
+     - horizontal met1 tracks free from edge to edge (supply metal aside)
+   * - ug_latp_1
+     - 3.22 x 5.44
+     - 3.14 um2, 17.9% of the cell
+     - 4 of 16
+   * - sky130_fd_sc_hd__dlxtp_1
+     - 5.52 x 2.72
+     - 0.71 um2, 4.7%
+     - 6 of 8
+   * - sky130_fd_sc_hd__dlclkp_1
+     - 6.44 x 2.72
+     - 0.80 um2, 4.6%
+     - 7 of 8
+
+A track is free when a 0.14 um met1 wire on it keeps 0.14 um from every shape of the cell.
+ug_latp_1's met1 straps (the drains that join its nfets to its pfets) take nearly four times
+dlxtp_1's share of met1, and the four tracks they leave lie under the cell's own rails, so no
+met1 track crosses the cell. The router still finished clean in two iterations, with 28 nets
+on the latches' 48 pins. At 46% utilization the block is small, so this shows little about a
+denser placement. Moving the straps to li1 where the crossings allow would give tracks back,
+and is a layout change of its own.

@@ -10,19 +10,24 @@ gates from them.
 Built so far: the template and frame (`ugard_dbl` site, 0.46 x 5.44 um), the primitives of
 release 0.1 with their sweep, the characteriser, and `ug_latp_1`, a positive-level t-gate D
 latch (14 transistors, 7 sites) with its schematic, layout, LEF, Liberty at the two CI
-corners and Verilog with a `specify` block, timed beside `sky130_fd_sc_hd__dlxtp_1`. What the
-brief asks for and is not built or not met yet is listed, a row each, in `signoff/pending`.
+corners and Verilog with a `specify` block, timed beside `sky130_fd_sc_hd__dlxtp_1`, and the
+block `cgreg`, which OpenROAD-flow-scripts places and routes with ug_latp_1 among the kit's hd
+cells. What the brief asks for and is not built or not met yet is listed, a row each, in
+`signoff/pending`.
 
 ## The two commands
 
     make          # builds the library's views under build/: LVS netlists, GDS, LEF, the primitive
                   # sweep, and the Liberty and Verilog of the CI corners
-    make test     # `make`, the project's tests, then both sign-off runs
+    make test     # `make`, the project's tests, the block, then both sign-off runs
 
 `make test` prints the wall and CPU time of each stage. CI runs `.ci/run`, which installs what
 it uses, runs `make test` and prints `signoff/pending`. `make bench-char` characterises each
 cell at each CI corner alone and prints its CPU seconds; `make update-views` copies the rebuilt
-LEF, Liberty and Verilog views over the committed ones.
+LEF, Liberty and Verilog views over the committed ones. `make block` runs `blocks/cgreg`
+through OpenROAD-flow-scripts (`$FLOW_HOME`, default `/opt/orfs/flow`) into
+`build/blocks/cgreg/`, with the rail test after the floorplan and on the routed block;
+`make block-rails` runs only the floorplan and the rail test.
 
 ## Tools the project needs
 
@@ -31,6 +36,8 @@ LEF, Liberty and Verilog views over the committed ones.
   primitive sweep). The last line of each run is the verdict: only `SIGNOFF PASS` is signed
   off. `SIGNOFF OPEN` means every item that fails is listed in `signoff/pending`; `make test`
   fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+- OpenROAD-flow-scripts under `$FLOW_HOME` with its sky130hd platform, used where it lies, and
+  OpenROAD and KLayout, for the block.
 - Magic 8.3, xschem 3.4, netgen and ngspice, and the sky130A kit under `$PDK_ROOT`
   (default `/opt/pdk`), as on the project's machines; OpenSTA (`sta`), Yosys and Icarus
   Verilog, which the tests use to read the written Liberty and Verilog; `tclsh` 8.6 with
@@ -89,6 +96,9 @@ Each runs from the repository root; `make` runs them as the flow needs.
 | `char/write_lib.tcl` | `tclsh char/write_lib.tcl CORNER OUT.lib DICT ...` | writes the Liberty library of a corner from the cells' results |
 | `char/write_verilog.tcl` | `tclsh char/write_verilog.tcl CELL LIB OUT.v` | writes a cell's Verilog model, its `specify` block read from the Liberty file |
 | `benches/timing.tcl` | run by signoff: `tclsh benches/timing.tcl CELL KITCELL` | setup, hold and pulse width by bisection, clock-to-output delay and energy per cycle of the cell and its kit cell, in one ngspice session |
+| `blocks/check_rails.tcl` | in OpenROAD: `source blocks/check_rails.tcl; ugard_rails::check` | each placed instance's supply pins against the met1 special-wire rails: every port on a rail of its own net and on no other supply net's rail; prints a line per bad pin and fails, else prints the count of pins and rails |
+| `blocks/rails_of_odb.tcl` | `RAILS_ODB=FILE.odb openroad -no_init -exit blocks/rails_of_odb.tcl` | reads a database and runs the rail test on it |
+| `tools/routability` | `tools/routability --netlist V --route-log LOG --cell CELL --lef LEF ... [--macro NAME ...]` | the cell's instances, pins and nets in a routed netlist, the detailed router's iterations and violations, and each macro's met1 blockage and free met1 tracks |
 | `tools/stage` | `tools/stage NAME COMMAND ...` | runs a stage and prints its wall and CPU time (user and system, with children); exits with the command's status |
 | `tools/check_area` | `tools/check_area CELL ...` | each cell's LEF size against its `CELL_area` row; stands in for signoff's area row (`signoff/pending`); exits 1 if a cell is over |
 | `tools/check_pcells` | `tools/check_pcells [DIR]` | each sweep case's extracted finger count, W, L and model against the request, from `DIR/CELL.spice` (default `build/extracted`); exits 1 on any difference or unreadable netlist |
@@ -108,13 +118,15 @@ Each runs from the repository root; `make` runs them as the flow needs.
                       bench.tcl, latch.tcl (the trials), liberty.tcl, libread.tcl, verilog.tcl,
                       hash.tcl, main.tcl
     benches/          the bench commands signoff runs (pcell_ion.tcl, timing.tcl)
+    blocks/           cgreg/ (RTL, constraints, config.mk and the PDN hooks for
+                      OpenROAD-flow-scripts), check_rails.tcl and rails_of_odb.tcl (the rail test)
     lef/ lib/ verilog/  committed views, each compared with a rebuild by signoff's `rebuilt`
     signoff/          ugard.toml, pcells.toml, rebuilt-ci.toml; the locked specification
                       (ugard.limits.toml, pcells.limits.toml, corners-ci.toml, corners-cold.toml);
                       pending
     tests/            tcltest files (*.test) run by tests/all.tcl; cases/ holds their inputs and
                       the sweep's list; faults/ the deliberate test bugs that signoff plants
-    tools/            stage (times a stage), check_area, check_pcells
+    tools/            stage (times a stage), check_area, check_pcells, routability
     doc/              the design review table, the budget, the cell and primitive notes
     build/            everything built; never committed
 
