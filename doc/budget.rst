@@ -10,7 +10,7 @@ and system, with children) of each stage through ``tools/stage``.
 Runs
 ====
 
-Both runs are of ``.ci/run`` on a fresh clone of commit a7b7965, with a copy of the shared
+Both runs are of ``.ci/run`` on a fresh clone of commit 9d54ff1, with a copy of the shared
 folder beside it, on this machine (8 cores), one after the other.
 
 - On 8 cores, HOME was an empty folder.
@@ -18,7 +18,7 @@ folder beside it, on this machine (8 cores), one after the other.
   fresh folder).
 
 The stage figures are those ``tools/stage`` printed, and the whole-run figures are from GNU
-``time``. Both runs ended with ``ugard: 589 passed, 0 failed`` and both sign-off runs in
+``time``. Both runs ended with ``ugard: 635 passed, 0 failed`` and both sign-off runs in
 SIGNOFF OPEN.
 
 .. list-table::
@@ -30,64 +30,72 @@ SIGNOFF OPEN.
      - 2 cores, wall
      - 2 cores, CPU
    * - views (netlist, GDS, LEF of ug_latp_1, site LEF)
-     - 0.9 s
-     - 0.9 s
+     - 0.8 s
+     - 0.8 s
      - 0.9 s
      - 0.9 s
    * - sweep (five sweep cells in one Magic run, reference netlists)
-     - 2.6 s
-     - 2.6 s
-     - 2.8 s
-     - 2.8 s
+     - 4.0 s
+     - 4.0 s
+     - 4.0 s
+     - 3.9 s
    * - extract (``signoff extract signoff/pcells.toml``)
-     - 9.4 s
-     - 21.5 s
-     - 10.6 s
-     - 18.6 s
+     - 8.6 s
+     - 22.4 s
+     - 14.7 s
+     - 24.8 s
    * - fingers (``tools/check_pcells``)
      - 0.2 s
      - 0.2 s
-     - 0.3 s
-     - 0.2 s
+     - 0.4 s
+     - 0.4 s
    * - char (extraction of ug_latp_1, then both CI corners side by side, Liberty and
        Verilog)
-     - 89.1 s
-     - 176.2 s
-     - 72.2 s
-     - 141.3 s
-   * - tcltest (589 tests)
-     - 29.5 s
-     - 29.5 s
-     - 32.2 s
-     - 32.2 s
+     - 86.7 s
+     - 170.8 s
+     - 83.6 s
+     - 162.7 s
+   * - tcltest (635 tests)
+     - 37.5 s
+     - 37.5 s
+     - 45.8 s
+     - 45.3 s
    * - area (LEF-size area check)
-     - 0.0 s
-     - 0.0 s
-     - 0.0 s
-     - 0.0 s
-   * - ``signoff run signoff/ugard.toml`` (drawn checks, logic, liberty, arcs, the timing
-       bench at two corners, one fault)
-     - 44.2 s
-     - 112.6 s
-     - 52.6 s
-     - 97.6 s
+     - 0.1 s
+     - 0.1 s
+     - 0.1 s
+     - 0.1 s
+   * - block (cgreg through OpenROAD-flow-scripts from scratch, the rail test twice, the
+       routability report)
+     - 112.9 s
+     - 162.8 s
+     - 91.5 s
+     - 104.0 s
+   * - ``signoff run signoff/ugard.toml`` (drawn checks, logic, liberty, arcs, routed, the
+       timing bench at two corners, two faults)
+     - 100.0 s
+     - 197.9 s
+     - 87.1 s
+     - 140.1 s
    * - ``signoff run signoff/pcells.toml`` (drc, lvs, pex, the bench at three corners, two
        faults)
-     - 45.1 s
-     - 129.1 s
-     - 70.5 s
-     - 112.3 s
+     - 48.4 s
+     - 131.5 s
+     - 75.2 s
+     - 119.3 s
    * - whole ``.ci/run`` (apt, checks, ``make test``)
-     - 226.5 s
-     - 478.2 s
-     - 246.0 s
-     - 409.8 s
+     - 403.9 s
+     - 732.6 s
+     - 408.2 s
+     - 606.4 s
 
-signoff's report of the 8-core run gives, for the library: logic 4 s, liberty 2 s, arcs
-8 s, spec 38 s (``timing_ug_latp_1`` at both corners at once) and the ``swap_d_gate`` fault
-5 s. The 2-core run gives logic 10 s, arcs 45 s and spec 46 s. signoff reports wall
-time only for its checks. The char stage took longer on 8 cores than on 2; we did not look
-into why.
+signoff's report of the 8-core run gives, for the library: logic 8 s, liberty 2 s, arcs 15 s,
+routed 17 s, spec 52 s (``timing_ug_latp_1`` at both corners at once) and the two faults
+46 s. The 2-core run gives logic 19 s, arcs 49 s, routed 46 s, spec 49 s and faults 36 s.
+signoff reports wall time only for its checks. The flow runs with ``NUM_CORES`` set to the
+cores ``nproc`` gives, and on 8 cores the block stage used more CPU and more wall time than
+on 2; we did not look into why. The whole run takes the same time on 2 cores as on 8, well
+inside both limits.
 
 Characterisation alone
 ======================
@@ -128,29 +136,31 @@ cores.
      - used now
    * - install, tcltest, pytest
      - 3
-     - 0.5 (no pytest layer yet)
+     - 0.8 (no pytest layer yet)
    * - schematics, layouts, extraction
      - 3
      - 0.02 (one cell)
    * - characterisation, 2 CI corners
      - 50
-     - 2.4 (one cell; 10 cells at this rate would take about 24)
+     - 2.7 (one cell; 10 cells at this rate would take about 27)
    * - signoff ``logic``, ``liberty``, ``arcs``
      - 50
-     - at most 1.9 (57 s of wall time on 2 cores, one cell)
+     - at most 2.3 (70 s of wall time on 2 cores, one cell)
    * - signoff benches (timing, glitch, taper)
      - 30
-     - at most 1.5 (46 s of wall time on 2 cores, ``timing_ug_latp_1`` at two corners)
-   * - signoff drawn checks, abutment
+     - at most 1.6 (49 s of wall time on 2 cores, ``timing_ug_latp_1`` at two corners)
+   * - signoff drawn checks, abutment, routed DRC and LVS
      - 15
-     - 0.3 (one cell)
+     - at most 1.9 (the drawn checks, and 46 s of wall time for ``routed``)
+   * - the block through OpenROAD-flow-scripts
+     - 10
+     - 1.7
    * - faults
      - 20
-     - at most 0.2 (5 s of wall time on 2 cores, ``swap_d_gate``)
+     - at most 1.2 (36 s of wall time on 2 cores, ``swap_d_gate`` and ``no_pdn_hooks``)
    * - primitive sweep (pcells.toml) with its faults
      - 10
-     - 2.2 (sweep, extraction, finger check and ``signoff run signoff/pcells.toml``)
+     - 2.5 (sweep, extraction, finger check and ``signoff run signoff/pcells.toml``)
 
-The whole 2-core run used 6.8 CPU-minutes of the plan's 191. The block, the glitch and taper
-benches, and the faults of the ICGs and of the block come with their own issues and are
-measured on 2 cores.
+The whole 2-core run used 10.1 CPU-minutes of the plan's 191. The glitch and taper benches
+and the faults of the ICGs come with their own issues and are measured on 2 cores.

@@ -103,7 +103,7 @@ or garbled input.
 Results
 =======
 
-On the tree of commit a12f3e4 (the commit that adds the block), ``make block`` took 75 s of
+On the tree of commit 9d54ff1 (the commit that adds the block), ``make block`` took 75 s of
 wall time on 8 cores. The flow's own stages took 39 s, of which the detailed route took 10 s.
 
 .. list-table::

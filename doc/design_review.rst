@@ -196,8 +196,9 @@ Findings
        it uses. Each step measures its work on 2 cores (``taskset -c 0,1``).
      - shown
      - ``make test`` prints each stage's wall and CPU time (``tools/stage``). *Budget*,
-       section "Runs", records ``.ci/run`` on commit 6b70bc2 on 8 cores and under
-       ``taskset -c 0,1``, at 14.7 s and 16.5 s wall.
+       section "Runs", records ``.ci/run`` on commit 9d54ff1 on 8 cores and under
+       ``taskset -c 0,1``: 404 s and 408 s wall, 12.2 and 10.1 CPU-minutes, with the
+       characteriser, the timing bench and the routed block in it.
    * - DR-14, the resizer could swap a cell for its kit twin
      - ug_latp_1 and sky130_fd_sc_hd__dlxtp_1 have the same function and pins. If the
        resizer swaps one for the other, the block no longer uses every row cell and
