@@ -5,6 +5,7 @@ namespace eval pcell_ion {
     variable supply ion_vdd
 }
 source [file join $pcell_ion::root char session.tcl]
+source [file join $pcell_ion::root char bench.tcl]
 lappend auto_path [file join $pcell_ion::root tcl]
 package require ugard
 source [file join $pcell_ion::root tests cases pcell_sweep.tcl]
@@ -34,19 +35,7 @@ proc pcell_ion::read_input {what path} {
 
 # The ports of subcircuit CELL in a netlist's TEXT, upper case.
 proc pcell_ion::subckt_ports {text cell} {
-    regsub -all {\n[ \t]*\+} $text { } text
-    set found {}
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $words 0] .subckt]
-                && [string equal -nocase [lindex $words 1] $cell]} {
-            set ports {}
-            foreach p [lrange $words 2 end] {
-                if {[string first = $p] < 0} { lappend ports [string toupper $p] }
-            }
-            lappend found $ports
-        }
-    }
+    set found [char::bench::subckt_lines $text $cell]
     if {![llength $found]} {
         error "the netlist holds no subcircuit $cell"
     }

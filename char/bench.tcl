@@ -63,22 +63,33 @@ proc char::bench::models_file {} {
     return $path
 }
 
-# The ports of subcircuit CELL in NETLIST, upper case, in order.
-proc char::bench::subckt_ports {netlist cell} {
-    if {[catch {::open $netlist r} f]} {
-        error "char::bench: cannot read netlist $netlist"
-    }
-    set text [read $f]
-    ::close $f
+# The port lists of every .subckt CELL line in netlist TEXT, upper case, in order, with
+# parameters (key=value) left out.
+proc char::bench::subckt_lines {text cell} {
     regsub -all {\n[ \t]*\+} $text { } text
     set found {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[string equal -nocase [lindex $words 0] .subckt]
                 && [string equal -nocase [lindex $words 1] $cell]} {
-            lappend found [string toupper [lrange $words 2 end]]
+            set ports {}
+            foreach word [lrange $words 2 end] {
+                if {[string first = $word] < 0} { lappend ports [string toupper $word] }
+            }
+            lappend found $ports
         }
     }
+    return $found
+}
+
+# The ports of subcircuit CELL in NETLIST.
+proc char::bench::subckt_ports {netlist cell} {
+    if {[catch {::open $netlist r} f]} {
+        error "char::bench: cannot read netlist $netlist"
+    }
+    set text [read $f]
+    ::close $f
+    set found [subckt_lines $text $cell]
     if {[llength $found] != 1} {
         error "char::bench: $netlist holds subcircuit $cell [llength $found] times, not once"
     }
