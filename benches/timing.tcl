@@ -71,11 +71,13 @@ proc timing::grid_value {table slews what} {
     return $value
 }
 
-# Our cell's constraints at the constraint grid point, in seconds: setup and hold of each
-# data edge, and the pulse width of the enable.
+# Our cell's constraints in seconds: setup and hold of each data edge over the constraint
+# grid (a row per enable slew, a column per data slew), and the pulse width of the enable at
+# the bench's grid point.
 proc timing::seeds {path cell roles} {
     variable constraint_slew
     set slew [expr {$constraint_slew * 1e9}]
+    set slews [dict get $::char::settings constraint_slews]
     set data [dict get $roles data]
     set enable [dict get $roles enable]
     set closing [expr {[dict get $roles active] ? "falling" : "rising"}]
@@ -87,7 +89,9 @@ proc timing::seeds {path cell roles} {
         foreach dir {rise fall} {
             set what "$path: $cell $kind of $data $dir"
             set table [char::libread::table $timing ${dir}_constraint]
-            dict set seeds ${kind}_$dir [expr {[grid_value $table [list $slew $slew] $what] * 1e-9}]
+            dict set seeds ${kind}_$dir [lmap gslew $slews {
+                lmap dslew $slews {expr {[grid_value $table [list $gslew $dslew] $what] * 1e-9}}
+            }]
         }
     }
     set timing [char::libread::timing [char::libread::pin $group $enable] $enable min_pulse_width]
@@ -268,6 +272,62 @@ proc timing::pulses {bench slew load opening seed} {
     return $found
 }
 
+# ---- CONSTRAINT GRID ----
+# The grid of the Liberty tables in seconds, enable slews and data slews alike. Its first
+# point is the one the bench's single-point figures stand for.
+proc timing::grid_slews {} {
+    variable constraint_slew
+    set slews [lmap x [dict get $::char::settings constraint_slews] {expr {$x * 1e-9}}]
+    if {abs([lindex $slews 0] - $constraint_slew) > 1e-6 * $constraint_slew} {
+        error [format "the constraint grid starts at %g ns, not at the bench's %g ns" \
+            [expr {[lindex $slews 0] * 1e9}] [expr {$constraint_slew * 1e9}]]
+    }
+    return $slews
+}
+
+proc timing::point_name {name gslew dslew} {
+    return [format "%s at enable slew %.4g ns, D slew %.4g ns" $name [expr {$gslew * 1e9}] [expr {$dslew * 1e9}]]
+}
+
+# One constraint of a side over the grid, in seconds, a row per enable slew. Each of our
+# cell's points is searched from its own Liberty value (SEEDS, a table). The kit cell's
+# table is the characteriser's: the first point from the full range, every other point from
+# its neighbour, or from the full range again where that does not bracket.
+proc timing::table {bench name range command seeds} {
+    set slews [grid_slews]
+    if {$seeds eq ""} {
+        variable recorded {}
+        lassign [char::constraint_table "[dict get $bench name] $name" $slews $slews $range \
+            [list timing::record $command]] table
+        foreach gslew $slews row $table {
+            foreach dslew $slews value $row {
+                Note $bench [point_name $name $gslew $dslew] \
+                    [dict create value $value log [dict get $recorded [list $gslew $dslew]]]
+            }
+        }
+        return $table
+    }
+    set table {}
+    foreach gslew $slews seed_row [grid $seeds "[dict get $bench name] $name seeds"] {
+        set row {}
+        foreach dslew $slews seed $seed_row {
+            set trial [list char::latch::passes [list {*}$command $gslew $dslew]]
+            lappend row [search $bench $trial [{*}$range $gslew $dslew] $seed [point_name $name $gslew $dslew]]
+        }
+        lappend table $row
+    }
+    return $table
+}
+
+# A trial of the kit cell's table that keeps its offset and result by grid point, since
+# char::constraint_table returns the values alone.
+proc timing::record {command gslew dslew x} {
+    variable recorded
+    set result [{*}$command $gslew $dslew $x]
+    dict lappend recorded [list $gslew $dslew] [list $x [dict get $result pass]]
+    return $result
+}
+
 # A trial that simulates each width once, since bisect simulates again both ends that the
 # pulse search may have tried.
 proc timing::once {trial x} {
@@ -331,20 +391,27 @@ proc timing::measure {bench seeds} {
     set data [dict get $bench roles data]
     set first [char::bench::trials $bench]
 
-    # reference delays of the pass rule
-    set through [char::latch::through $bench $slew $load 0.0]
+    # reference delays of the pass rule, at each data slew of the grid
+    set references {}
+    foreach dslew [grid_slews] {
+        set through [char::latch::through $bench $dslew $load 0.0]
+        foreach dir {rise fall} {
+            dict set references $dir $dslew [lindex [dict get $through $dir] 0]
+        }
+    }
     set opening [char::latch::opening $bench $slew $load 0.0]
 
+    # setup and hold tables; the single-point figures are their first point
     set found {}
     foreach dir {rise fall} {
-        set reference [lindex [dict get $through $dir] 0]
-        set trial [list char::latch::passes \
-            [list char::setup_point $bench $dir [dict create $slew $reference] $load $slew $slew]]
-        dict set found setup_$dir [search $bench $trial [char::setup_range $slew $slew] \
-            [Seed $seeds setup_$dir] "setup of $data $dir"]
-        set trial [list char::latch::passes [list char::latch::hold_trial $bench $dir $load $slew $slew]]
-        dict set found hold_$dir [search $bench $trial [char::hold_range $slew $slew] \
-            [Seed $seeds hold_$dir] "hold of $data $dir"]
+        set setup [list char::setup_point $bench $dir [dict get $references $dir] $load]
+        set hold [list char::latch::hold_trial $bench $dir $load]
+        foreach kind {setup hold} {
+            set table [table $bench "$kind of $data $dir" char::${kind}_range [set $kind] \
+                [Seed $seeds ${kind}_$dir]]
+            dict set found ${kind}_${dir}_table $table
+            dict set found ${kind}_$dir [lindex $table 0 0]
+        }
     }
     set found [dict merge $found [pulses $bench $slew $load $opening [Seed $seeds pulse]]]
 
@@ -420,6 +487,92 @@ proc timing::figures {ours kit} {
     return [join $lines \n]
 }
 
+# ---- GRID FIGURES ----
+# TABLE as numbers, checked against the grid: a row per enable slew, a value per data slew.
+proc timing::grid {table what} {
+    set n [llength [dict get $::char::settings constraint_slews]]
+    if {[llength $table] != $n} {
+        error "$what has [llength $table] rows, not $n"
+    }
+    set c 0
+    foreach row $table {
+        if {[llength $row] != $n} {
+            error "$what row $c has [llength $row] values, not $n"
+        }
+        set d 0
+        foreach value $row {
+            if {![ugard::is_number $value]} {
+                error "$what at $c $d: '$value' is not a number"
+            }
+            incr d
+        }
+        incr c
+    }
+    return [lmap row $table {lmap value $row {expr {double($value)}}}]
+}
+
+proc timing::worse_table {rise fall} {
+    return [lmap r [grid $rise "the rise table"] f [grid $fall "the fall table"] {
+        lmap a $r b $f {worse $a $b}
+    }]
+}
+
+# The greatest of ours less the kit cell's over the points of the grid.
+proc timing::greatest_excess {ours kit} {
+    set greatest ""
+    foreach r [grid $ours "our table"] k [grid $kit "the kit cell's table"] {
+        foreach a $r b $k {
+            if {$greatest eq "" || $a - $b > $greatest} {
+                set greatest [expr {$a - $b}]
+            }
+        }
+    }
+    return $greatest
+}
+
+# A side's tables in ps: each data edge and the worse edge, of setup and hold.
+proc timing::table_summary {found} {
+    set tables {}
+    foreach kind {setup hold} {
+        foreach dir {rise fall} {
+            set key ${kind}_${dir}_table
+            if {![dict exists $found $key]} {
+                error "no $key among the measurements"
+            }
+            dict set tables $key [lmap row [grid [dict get $found $key] $key] {
+                lmap value $row {expr {$value * 1e12}}
+            }]
+        }
+        dict set tables ${kind}_table \
+            [worse_table [dict get $tables ${kind}_rise_table] [dict get $tables ${kind}_fall_table]]
+    }
+    return $tables
+}
+
+# Each point of each side's tables as NAME_C_D_ps (C the enable slew's index, D the data
+# slew's), then the greatest excess of the worse setup and of the worse hold.
+proc timing::table_figures {ours kit} {
+    set lines {}
+    foreach side {ug kit} tables [list $ours $kit] {
+        dict for {name table} $tables {
+            set c 0
+            foreach row $table {
+                set d 0
+                foreach value $row {
+                    lappend lines [format "%s_%s_%d_%d_ps = %.6g" $side $name $c $d $value]
+                    incr d
+                }
+                incr c
+            }
+        }
+    }
+    foreach kind {setup hold} {
+        lappend lines [format "%s_table_excess_ps = %.6g" $kind \
+            [greatest_excess [dict get $ours ${kind}_table] [dict get $kit ${kind}_table]]]
+    }
+    return [join $lines \n]
+}
+
 # ---- RUN ----
 proc timing::run {arguments} {
     variable notes {}
@@ -441,7 +594,9 @@ proc timing::run {arguments} {
         puts $f [join $notes \n]
         close $f
     }
-    puts [figures [summary [dict get $found ug]] [summary [dict get $found kit]]]
+    set ours [dict get $found ug]
+    set kit [dict get $found kit]
+    puts [figures [summary $ours] [summary $kit]]\n[table_figures [table_summary $ours] [table_summary $kit]]
     puts stderr [format "timing: %s %d trials, %s %d trials, %.1f s" \
         [dict get $in cell] [dict get $found ug trials] [dict get $in kit] [dict get $found kit trials] \
         [expr {([clock milliseconds] - $start) / 1000.0}]]

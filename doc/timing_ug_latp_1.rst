@@ -2,7 +2,7 @@
 Timing bench of ug_latp_1
 =========================
 
-The specification bounds four figures of ug_latp_1 against the kit's latch
+The specification bounds six figures of ug_latp_1 against the kit's latch
 sky130_fd_sc_hd__dlxtp_1, both simulated in the same bench at the same corner from the
 netlists that ``signoff extract`` writes:
 
@@ -25,6 +25,13 @@ netlists that ``signoff extract`` writes:
      - energy drawn from the supply over one clock cycle with Q toggling, ours over the kit
        cell's
      - (1.0)
+   * - ``timing_ug_latp_1.setup_table_excess_ps``
+     - at each of the nine points of the constraint grid, the worse setup, ours less the kit
+       cell's; the greatest over the points
+     - -2000 to 50 ps
+   * - ``timing_ug_latp_1.hold_table_excess_ps``
+     - the same for the worse (later) hold
+     - -2000 to 25 ps
 
 Setup and hold nearly cancel in a latch, so each is bounded on its own and never their sum.
 
@@ -59,7 +66,8 @@ trial passes when Q takes the new value within 10% of the GATE to Q delay and ke
      - conditions (grid points of our Liberty files and the kit's)
      - method
    * - setup of D rise and D fall
-     - GATE and D slew 0.01 ns, load 0.0005 pF
+     - GATE and D slew each 0.01, 0.5 and 1.5 ns (the nine points of the constraint tables),
+       load 0.0005 pF
      - bisection of the D edge against GATE's fall
    * - hold of D rise and D fall
      - the same
@@ -74,6 +82,11 @@ trial passes when Q takes the new value within 10% of the GATE to Q delay and ke
      - slew 0.0531329 ns on D and GATE, load 0.00342157 pF, 10 ns cycle
      - VDD times the supply branch's charge over two cycles, divided by two
 
+The single-point setup and hold are the grid's point at GATE and D slew 0.01 ns, which is
+searched once. The setup pass rule takes as its reference the D to Q delay of the
+transparent latch at the same D slew and load, as the characteriser does, so the bench
+measures that delay first at each of the three D slews.
+
 Searches
 --------
 
@@ -85,11 +98,20 @@ A level that stores already at the range's lower end is searched from the triang
 width equal to the edge's full length) up to that end, in 5 steps. When both levels store
 below the range, the bench fails.
 
-The kit cell's searches cover the characteriser's full range in 10 steps: -0.32 to 1.52 ns
-for setup, -1.52 to 0.82 ns for hold, and the triangle (16.7 ps) to 1.5 ns above it for pulse
-width. The bench leaves out the characteriser's two probes of the passing side, so a window
-of failure inside the passing side would go unseen here. Each value is the passing end of the
-last step. The step is 1.4 to 3.1 ps for our cell and 1.5 to 2.3 ps for the kit cell.
+The kit cell's pulse width is searched over the characteriser's full range in 10 steps, from
+the triangle (16.7 ps) to 1.5 ns above it. Its setup and hold tables come from the
+characteriser's own loop, ``char::constraint_table``. The point at 0.01/0.01 ns is searched
+over the full range in 10 steps (-0.32 to 1.52 ns for setup, -1.52 to 0.82 ns for hold),
+followed by the characteriser's two probes of the passing side. Every other point starts
+from its neighbour's value plus and minus 30% (at least 20 ps) in 5 steps: along a row from
+the point before, and a row's first point from the row above. Where that range does not
+bracket, the point is searched over the full range again in 10 steps. The probes are left out
+of every other search of the bench, so a window of failure inside the passing side would go
+unseen there.
+
+Each value is the passing end of the last step. A step of a seeded search is 1.9% of its
+seed (at least 1.25 ps). A step over the full range is 1.8 ps (setup) and 2.3 ps (hold) at
+0.01/0.01 ns, and grows with the slews to 6.6 and 7.1 ps at 1.5/1.5 ns.
 
 Energy
 ------
@@ -115,6 +137,12 @@ Output
        ``pulse_one_ps``, ``pulse_zero_ps``, ``pulse_ps`` (the longer), ``delay_rise_ps``,
        ``delay_fall_ps``, ``delay_ps`` (the mean) and ``energy_fj``, then ``setup_ratio``,
        ``hold_excess_ps``, ``delay_ratio`` and ``energy_ratio``
+   * - stdout, the grid
+     - ``ug_NAME_C_D_ps``, then ``kit_NAME_C_D_ps``, for each NAME of ``setup_rise_table``,
+       ``setup_fall_table``, ``setup_table`` (the worse), ``hold_rise_table``,
+       ``hold_fall_table`` and ``hold_table`` (the later), with C the index of GATE's slew and D
+       that of D's slew (0, 1 and 2 for 0.01, 0.5 and 1.5 ns), then ``setup_table_excess_ps``
+       and ``hold_table_excess_ps``
    * - stderr
      - the trial count of each cell and the run time
    * - ``searches.txt``
@@ -125,7 +153,8 @@ Output
 The bench does not judge the figures, signoff does. It exits non-zero, and prints no figure,
 when a ``SIGNOFF_`` setting is unset, when the header, the netlist or our Liberty file is missing,
 when the netlist lacks either cell or the kit cell has a port that is neither a supply nor D,
-GATE or Q, when a seed is garbled or not at the grid point, when a search does not bracket,
+GATE or Q, when a seed is garbled or a point of the grid is missing from our Liberty table,
+when a search of our cell or a full-range search of the kit cell does not bracket,
 when ngspice reports an error or writes an unreadable wave, when Q does not settle where a
 trial expects it, and when the kit cell's setup, delay or energy is not above zero.
 ``tests/timing.test`` tests these failures without ngspice, on the inputs under
@@ -164,9 +193,9 @@ Results
 
 ``signoff sim signoff/ugard.toml timing_ug_latp_1 --corner tt_025C_1v80`` and the same with
 ``--corner ss_125C_1v60``, on commit 141ccf5 with ``benches/timing.tcl`` not yet committed.
-The outputs are copied to ``tests/cases/timing/tt_025C_1v80.out`` and ``ss_125C_1v60.out``.
 The bench's runs within ``.ci/run`` on a fresh clone of commit a7b7965 (8 cores, and
-``taskset -c 0,1``) printed every figure the same, to the last digit.
+``taskset -c 0,1``) printed every figure the same, to the last digit. The bench with the
+constraint grid prints these figures the same too (section Constraint grid).
 
 .. list-table::
    :header-rows: 1
@@ -261,11 +290,217 @@ Our cell has one clock inverter, where the kit cell has two, and a single invert
 storage node to Q, where the kit cell has two. The C V^2 sum below gives 11.6 fJ a cycle to
 our clock inverter's output and 27.4 fJ to the kit's two.
 
-Each corner took 122 trials (46 for our cell, 76 for the kit cell). ``/usr/bin/time`` gave
+Without the grid, each corner took 122 trials (46 for our cell, 76 for the kit cell). ``/usr/bin/time`` gave
 31.6 s of user time for the tt command and 30.1 s for ss, ngspice and signoff's own work
 included, on the shared machine. Earlier runs of the same commands took 31 to 39 s. A kit trial takes about 0.3 s, of which ngspice's transient analysis is about
 0.16 s. The remainder lies outside ngspice's analysis, and we did not split it further.
 Loading the models and both netlists takes 0.3 s, once a session.
+
+Constraint grid
+---------------
+
+The same two commands on commit 13611f0, which measures setup and hold of both cells at the
+nine points of the constraint grid. The outputs are committed as
+``tests/cases/timing/tt_025C_1v80.out`` and ``ss_125C_1v60.out``. Their single-point figures
+are those of the tables above, to the last digit. The tables below give the worse edge of
+each point (ps) and the excess of ours over the kit cell's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - worse setup, GATE / D slew (ns)
+     - ug_latp_1, tt
+     - dlxtp_1, tt
+     - excess, tt
+     - ug_latp_1, ss
+     - dlxtp_1, ss
+     - excess, ss
+   * - 0.01 / 0.01
+     - 164.9
+     - 204.3
+     - -39.4
+     - 302.8
+     - 333.2
+     - -30.4
+   * - 0.01 / 0.5
+     - 377.4
+     - 279.1
+     - 98.3
+     - 519.8
+     - 470.6
+     - 49.2
+   * - 0.01 / 1.5
+     - 684.3
+     - 410.3
+     - 274.0
+     - 882.4
+     - 594.1
+     - 288.3
+   * - 0.5 / 0.01
+     - 421.4
+     - 103.1
+     - 318.3
+     - 460.3
+     - 217.0
+     - 243.3
+   * - 0.5 / 0.5
+     - 425.2
+     - 173.4
+     - 251.8
+     - 589.7
+     - 352.9
+     - 236.8
+   * - 0.5 / 1.5
+     - 590.0
+     - 214.0
+     - 376.0
+     - 770.4
+     - 469.7
+     - 300.8
+   * - 1.5 / 0.01
+     - 1055.3
+     - 39.3
+     - 1015.9
+     - 1148.0
+     - 184.4
+     - 963.6
+   * - 1.5 / 0.5
+     - 897.0
+     - 98.7
+     - 798.3
+     - 1148.0
+     - 309.2
+     - 838.8
+   * - 1.5 / 1.5
+     - 812.9
+     - 106.1
+     - 706.8
+     - 1169.5
+     - 414.1
+     - 755.5
+
+.. list-table::
+   :header-rows: 1
+
+   * - worse hold, GATE / D slew (ns)
+     - ug_latp_1, tt
+     - dlxtp_1, tt
+     - excess, tt
+     - ug_latp_1, ss
+     - dlxtp_1, ss
+     - excess, ss
+   * - 0.01 / 0.01
+     - -78.0
+     - -24.2
+     - -53.8
+     - -133.5
+     - -62.9
+     - -70.6
+   * - 0.01 / 0.5
+     - -190.0
+     - -196.2
+     - 6.2
+     - -306.9
+     - -257.7
+     - -49.2
+   * - 0.01 / 1.5
+     - -255.9
+     - -282.0
+     - 26.0
+     - -500.5
+     - -481.7
+     - -18.8
+   * - 0.5 / 0.01
+     - -63.3
+     - 166.8
+     - -230.1
+     - -138.0
+     - 145.3
+     - -283.2
+   * - 0.5 / 0.5
+     - -253.2
+     - -9.1
+     - -244.0
+     - -342.3
+     - -51.7
+     - -290.5
+   * - 0.5 / 1.5
+     - -329.1
+     - -159.7
+     - -169.4
+     - -619.6
+     - -273.0
+     - -346.6
+   * - 1.5 / 0.01
+     - 40.4
+     - 388.5
+     - -348.1
+     - -57.4
+     - 402.6
+     - -460.0
+   * - 1.5 / 0.5
+     - -138.0
+     - 216.6
+     - -354.6
+     - -251.0
+     - 205.6
+     - -456.6
+   * - 1.5 / 1.5
+     - -347.9
+     - 20.7
+     - -368.6
+     - -528.2
+     - -14.9
+     - -513.3
+
+.. list-table::
+   :header-rows: 1
+
+   * - specification figure
+     - tt_025C_1v80
+     - ss_125C_1v60
+     - limit
+   * - setup_table_excess_ps
+     - 1015.9 (GATE 1.5 ns, D 0.01 ns)
+     - 963.6 (GATE 1.5 ns, D 0.01 ns)
+     - 50
+   * - hold_table_excess_ps
+     - 26.0 (GATE 0.01 ns, D 1.5 ns)
+     - -18.8 (GATE 0.01 ns, D 1.5 ns)
+     - 25
+
+The setup row fails by far at both corners, and the hold row fails at tt by 1.0 ps (design
+review DR-21). Our setup grows with GATE's slew, where the kit cell's shrinks, so
+the excess is greatest in the slow GATE row. The hold excess at tt lies below one step of
+either cell's search at that point (4.8 ps for ours, 5.0 ps for the kit cell's), so the
+bench cannot tell it from the limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - trials, ug_latp_1
+     - trials, dlxtp_1
+     - the bench's own time
+     - ``/usr/bin/time``, wall
+   * - tt_025C_1v80
+     - 272
+     - 492
+     - 186.4 s
+     - 190.6 s
+   * - ss_125C_1v60
+     - 272
+     - 513
+     - 172.5 s
+     - 176.8 s
+
+Our cell's grid takes 7 trials a point. The kit cell's first point takes 14 (12 and the two
+probes). Of its 32 points that start from a neighbour, 26 at tt and 29 at ss do not bracket
+within 30% of the neighbour and are searched again over the full range, at 14 trials each.
+The kit cell's four tables thus took 462 trials at tt and 483 at ss, where a full-range
+search of every point would take 440. The neighbours differ by more than 30% along most
+rows and columns: the kit cell's setup of D fall at tt is 34, 207 and 410 ps along the first
+row, and its hold of D fall -24, 167 and 388 ps down the first column.
 
 Hand checks
 ===========
@@ -325,6 +560,56 @@ The GATE to Q delay is 5.4% above the kit's table. Its rise and fall are too clo
 other at this grid point for this comparison to tell them apart. The test
 ``kit-constraints-liberty`` in ``tests/timing.test`` checks the first four rows on the
 committed run, and ``kit-pulse-delay-liberty`` the last two.
+
+One grid point of each cell
+---------------------------
+
+The same comparison for the kit cell at GATE slew 0.01 ns and D slew 0.5 ns, and for our
+cell at GATE slew 0.5 ns and D slew 1.5 ns against the committed
+``lib/ugard__tt_025C_1v80.lib``. Of the eight points past 0.01/0.01 ns, the kit's tables and
+the bench agree best at the first, within 9.9 ps. At the others the farthest of a point's
+four entries is 19 to 83 ps off, most at slow GATE edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - at tt (ps)
+     - dlxtp_1, bench
+     - kit Liberty
+     - ug_latp_1, bench
+     - our Liberty
+   * - setup, D rise
+     - 279.1
+     - 279.7
+     - 449.1
+     - 449.1
+   * - setup, D fall
+     - 206.6
+     - 196.7
+     - 590.0
+     - 590.0
+   * - hold, D rise
+     - -266.9
+     - -269.6
+     - -329.1
+     - -329.1
+   * - hold, D fall
+     - -196.2
+     - -186.6
+     - -520.5
+     - -520.5
+
+The kit cell's values lie within 10 ps of their own entries and at least 73 ps from each
+other entry of the point. Our cell's search starts from the Liberty value of the same point,
+and each lands on it. One step of that search is 6.2 to 11.1 ps there, and every other entry
+lies 140 ps or more away. Twice or the negative of any value misses its own entry by more
+than 200 ps. The point with the two slews exchanged has no entry within 58 ps of the kit
+cell's values, nor within 30 ps of ours, so a transposed table would fail too. The tests
+``kit-grid-liberty`` (15 ps) and ``ug-grid-liberty`` (12 ps) check this on the committed run.
+
+Note that a seeded search returns its seed exactly whenever the edge lies within one step
+below it, so our cell's agreement with its Liberty file checks the bench's wiring of each
+point, not the Liberty value to better than a step.
 
 Energy against C VDD^2
 ----------------------

@@ -148,6 +148,113 @@ test figure-lines "every line is name = number, both sides then the four figures
     list [llength $names] [lrange $names 0 2] [lrange $names end-3 end]
 } -result {30 {ug_setup_rise_ps ug_setup_fall_ps ug_setup_ps} {setup_ratio hold_excess_ps delay_ratio energy_ratio}}
 
+# ---- GRID FIGURES ----
+# A side's four tables (seconds), every point of a setup at 150 and 100 ps and of a hold at
+# -300 ps, with KEY TABLE pairs (ps) replaced.
+proc tables {args} {
+    set found {}
+    foreach key {setup_rise_table setup_fall_table hold_rise_table hold_fall_table} ps {150 100 -300 -300} {
+        dict set found $key [lrepeat 3 [lrepeat 3 [expr {$ps * 1e-12}]]]
+    }
+    foreach {key table} $args {
+        dict set found $key [lmap row $table {lmap value $row {expr {$value * 1e-12}}}]
+    }
+    return $found
+}
+
+proc grid_figure {ours kit name} {
+    set lines [split [timing::table_figures [timing::table_summary $ours] [timing::table_summary $kit]] \n]
+    return [lsearch -inline -glob $lines "$name = *"]
+}
+
+proc rounded {table} {
+    return [lmap row $table {lmap value $row {format %.1f $value}}]
+}
+
+test table-worse-orders "at each point the worse edge is kept, whichever edge has it" -body {
+    set rise {{120 300 -10} {50 60 70} {900 1 2}}
+    set fall {{165 250 -5} {55 40 80} {800 3 1}}
+    list [rounded [timing::worse_table $rise $fall]] [rounded [timing::worse_table $fall $rise]]
+} -result {{{165.0 300.0 -5.0} {55.0 60.0 80.0} {900.0 3.0 2.0}} {{165.0 300.0 -5.0} {55.0 60.0 80.0} {900.0 3.0 2.0}}}
+
+test table-hold-worse "the later hold of each point, the one nearer zero among negatives" -body {
+    set found [tables hold_rise_table {{-78 -190 -256} {-175 -269 -329} {-201 -284 -348}} \
+        hold_fall_table {{-115 -325 -604} {-61 -253 -521} {40 -135 -386}}]
+    rounded [dict get [timing::table_summary $found] hold_table]
+} -result {{-78.0 -190.0 -256.0} {-61.0 -253.0 -329.0} {40.0 -135.0 -348.0}}
+
+test excess-greatest-points "the greatest excess, at whichever point it lies, and below zero too" -body {
+    set twin {{100 200 300} {-100 -200 -300} {0 10 20}}
+    list [timing::greatest_excess {{160 200 300} {-100 -190 -300} {0 10 20}} $twin] \
+        [timing::greatest_excess {{110 200 300} {-100 -200 -300} {0 80 20}} $twin] \
+        [timing::greatest_excess {{90 180 290} {-130 -205 -340} {-40 -20 15}} $twin]
+} -result {60.0 70.0 -5.0}
+
+# The bench prints what it measured; the limits are signoff's to apply.
+test setup-table-excess-over "a worse setup 50.1 ps past the kit cell's at one point" -body {
+    grid_figure [tables setup_rise_table {{150 150 150} {150 150 150} {150 250.1 150}}] \
+        [tables setup_fall_table {{100 100 100} {100 100 100} {100 200 100}}] setup_table_excess_ps
+} -result "setup_table_excess_ps = 50.1"
+
+test setup-table-excess-under "a worse setup 49.9 ps past the kit cell's at one point" -body {
+    grid_figure [tables setup_fall_table {{100 100 249.9} {100 100 100} {100 100 100}}] \
+        [tables setup_rise_table {{150 150 200} {150 150 150} {150 150 150}}] setup_table_excess_ps
+} -result "setup_table_excess_ps = 49.9"
+
+test hold-table-excess-over "a worse hold 25.1 ps past the kit cell's at one point" -body {
+    grid_figure [tables hold_fall_table {{-300 -300 -300} {-300 -164.9 -300} {-300 -300 -300}}] \
+        [tables hold_rise_table {{-300 -300 -300} {-300 -190 -300} {-300 -300 -300}}] hold_table_excess_ps
+} -result "hold_table_excess_ps = 25.1"
+
+test hold-table-excess-under "a worse hold 24.9 ps past the kit cell's at one point" -body {
+    grid_figure [tables hold_rise_table {{-300 -300 -300} {-165.1 -300 -300} {-300 -300 -300}}] \
+        [tables hold_fall_table {{-300 -300 -300} {-190 -300 -300} {-300 -300 -300}}] hold_table_excess_ps
+} -result "hold_table_excess_ps = 24.9"
+
+test table-figure-lines "every line is name = number, both sides' tables then the two excesses" -body {
+    set lines [split [timing::table_figures [timing::table_summary [tables]] [timing::table_summary [tables]]] \n]
+    set names {}
+    foreach line $lines {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![ugard::is_number $value]} {
+            error "not a figure: $line"
+        }
+        lappend names $name
+    }
+    list [llength $names] [lrange $names 0 1] [lrange $names 8 9] [lrange $names 53 54] [lrange $names end-2 end]
+} -result {110 {ug_setup_rise_table_0_0_ps ug_setup_rise_table_0_1_ps} {ug_setup_rise_table_2_2_ps ug_setup_fall_table_0_0_ps} {ug_hold_table_2_2_ps kit_setup_rise_table_0_0_ps} {kit_hold_table_2_2_ps setup_table_excess_ps hold_table_excess_ps}}
+
+test table-missing "a table that is missing fails" -body {
+    timing::table_summary [dict remove [tables] hold_fall_table]
+} -returnCodes error -result "no hold_fall_table among the measurements"
+
+test table-missing-row "a table short of a row of points fails" -body {
+    timing::table_summary [tables setup_rise_table {{150 150 150} {150 150 150}}]
+} -returnCodes error -result "setup_rise_table has 2 rows, not 3"
+
+test table-missing-point "a row short of a point fails" -body {
+    timing::table_summary [tables setup_fall_table {{100 100 100} {100 100} {100 100 100}}]
+} -returnCodes error -result "setup_fall_table row 1 has 2 values, not 3"
+
+test table-long-row "a row of four values fails" -body {
+    timing::table_summary [tables hold_rise_table {{-300 -300 -300 -300} {-300 -300 -300} {-300 -300 -300}}]
+} -returnCodes error -result "hold_rise_table row 0 has 4 values, not 3"
+
+test table-garbled "a value that is no number fails" -body {
+    timing::table_summary [dict replace [tables] hold_fall_table {{-3e-10 -3e-10 -3e-10} {-3e-10 -3e-10 -3e-10} {-3e-10 -3.0e-10ps -3e-10}}]
+} -returnCodes error -result "hold_fall_table at 2 1: '-3.0e-10ps' is not a number"
+
+test table-nan "a value of nan fails" -body {
+    timing::worse_table {{1 2 3} {4 5 6} {7 8 9}} {{1 2 3} {4 nan 6} {7 8 9}}
+} -returnCodes error -result "the fall table at 1 1: 'nan' is not a number"
+
+test excess-kit-short "a kit table short of a row fails the excess" -body {
+    timing::greatest_excess {{1 2 3} {4 5 6} {7 8 9}} {{1 2 3} {4 5 6}}
+} -returnCodes error -result "the kit cell's table has 2 rows, not 3"
+
+test excess-ours-garbled "a value of ours that is no number fails the excess" -body {
+    timing::greatest_excess {{1 2 3} {4 5 6} {7 8 {}}} {{1 2 3} {4 5 6} {7 8 9}}
+} -returnCodes error -result "our table at 2 2: '' is not a number"
+
 # ---- INPUTS ----
 test inputs-ok "both cells' ports and the corner's Liberty file" -body {
     with_env [good_env] {
@@ -195,8 +302,19 @@ test inputs-unknown-cell "a cell the characteriser does not describe fails" -bod
 # ---- SEEDS ----
 test seeds-good "each constraint at the 0.01 ns point of its own table" -body {
     set seeds [timing::seeds [case seeds.lib] ug_latp_1 [char::cells::get ug_latp_1]]
-    lmap key {setup_rise setup_fall hold_rise hold_fall pulse} {format %.2f [expr {[dict get $seeds $key] * 1e12}]}
+    set points [lmap key {setup_rise setup_fall hold_rise hold_fall} {lindex [dict get $seeds $key] 0 0}]
+    lmap value [list {*}$points [dict get $seeds pulse]] {format %.2f [expr {$value * 1e12}]}
 } -result {120.18 164.94 -76.56 -115.30 147.04}
+
+test seeds-tables "each setup and hold table whole, a row per GATE slew" -body {
+    set seeds [timing::seeds [case seeds.lib] ug_latp_1 [char::cells::get ug_latp_1]]
+    list [lmap row [dict get $seeds setup_rise] {lmap value $row {ps $value}}] \
+        [lmap row [dict get $seeds hold_fall] {lmap value $row {ps $value}}]
+} -result {{{120.182 245.459 347.070} {395.557 425.223 449.142} {1055.273 896.982 812.890}} {{-115.299 -325.391 -604.004} {-60.840 -253.158 -520.540} {40.413 -135.449 -385.644}}}
+
+test seeds-point-missing "a table without the 1.5 ns point of D's slew fails" -body {
+    timing::seeds [case no-point.lib] ug_latp_1 [char::cells::get ug_latp_1]
+} -returnCodes error -match glob -result "*no-point.lib: ug_latp_1 setup of D fall: 1.5 ns is not a point of its index_2 (0.01 0.5 1.2)"
 
 test seeds-garbled "a garbled seed fails" -body {
     timing::seeds [case garbled-seed.lib] ug_latp_1 [char::cells::get ug_latp_1]
@@ -261,6 +379,68 @@ test bisect-seeded-off "a Liberty value more than 30% off fails the bench" -body
 test bisect-kit-off "an unbracketed full search of the kit cell fails" -body {
     timing::bisect {name kit} {apply {x {return 0}}} -0.3e-9 1.5e-9 10 "" "hold of D fall"
 } -returnCodes error -result "kit hold of D fall does not bracket: the cell fails at both ends, -0.3e-9 and 1.5e-9"
+
+# ---- GRID SEARCHES ----
+# A trial that passes from an edge of 50 ps plus a fifth of the two slews, and those edges
+# over the grid (seconds).
+set edge_trial {apply {{gslew dslew x} {dict create pass [expr {$x >= 50e-12 + 0.2 * ($gslew + $dslew)}]}}}
+
+proc edges {} {
+    set slews [timing::grid_slews]
+    return [lmap g $slews {lmap d $slews {expr {50e-12 + 0.2 * ($g + $d)}}}]
+}
+
+# 1 where each point of TABLE passes and lies within LIMIT of its edge, else 0.
+proc near_edges {table limit} {
+    return [lmap row $table edge_row [edges] {
+        lmap value $row edge $edge_row {expr {$value >= $edge && $value - $edge <= [$limit $edge]}}
+    }]
+}
+
+# one step of a search from the edge plus and minus 30%, at least 20 ps
+proc seeded_step {edge} {
+    return [expr {2 * max(0.3 * abs($edge), 20e-12) / 32}]
+}
+
+proc kit_step {edge} {
+    return 15e-12
+}
+
+test grid-slews "the grid of the Liberty tables, from the bench's own point" -body {
+    lmap slew [timing::grid_slews] {ps $slew}
+} -result {10.000 500.000 1500.000}
+
+test grid-slews-off "a grid that does not start at the bench's point fails" -body {
+    set timing::constraint_slew 0.02e-9
+    try {
+        timing::grid_slews
+    } finally {
+        set timing::constraint_slew 0.01e-9
+    }
+} -returnCodes error -result "the constraint grid starts at 0.01 ns, not at the bench's 0.02 ns"
+
+test table-ours "each of our points from its own Liberty value, within a step of its edge" -body {
+    set timing::notes {}
+    set found [timing::table {name ug_latp_1} "setup of D rise" char::setup_range $edge_trial [edges]]
+    list [near_edges $found seeded_step] [llength [lsearch -all -glob $timing::notes "ug_latp_1 setup of D rise at *"]]
+} -result {{{1 1 1} {1 1 1} {1 1 1}} 9}
+
+test table-kit "each of the kit cell's points from its neighbour, noted with its trials" -body {
+    set timing::notes {}
+    set found [timing::table {name kit} "setup of D rise" char::setup_range $edge_trial ""]
+    list [near_edges $found kit_step] [llength [lsearch -all -glob $timing::notes "kit setup of D rise at *"]] \
+        [lindex $timing::notes 0]
+} -result {{{1 1 1} {1 1 1} {1 1 1}} 9 {kit setup of D rise at enable slew 0.01 ns, D slew 0.01 ns = 55.73 ps:}}
+
+test table-ours-off "a Liberty value more than 30% off at one point fails the bench there" -body {
+    set seeds [edges]
+    lset seeds 1 2 [expr {2 * [lindex $seeds 1 2]}]
+    timing::table {name ug_latp_1} "setup of D rise" char::setup_range $edge_trial $seeds
+} -returnCodes error -match glob -result "ug_latp_1 setup of D rise at enable slew 0.5 ns, D slew 1.5 ns from its Liberty value 900.0 ps +/- 30% does not bracket: the cell passes at both ends, *, so the Liberty value is more than 30% off"
+
+test table-ours-short "a seed table short of a row fails" -body {
+    timing::table {name ug_latp_1} "hold of D fall" char::hold_range $edge_trial [lrange [edges] 0 1]
+} -returnCodes error -result "ug_latp_1 hold of D fall seeds has 2 rows, not 3"
 
 # char::pulse_point stands in for the trial: level 1 stores from ONE up, level 0 from ZERO up.
 proc with_pulse_edges {one zero script} {
@@ -344,34 +524,90 @@ proc kit_table {pin related type kind} {
     return [char::libread::table $timing $kind]
 }
 
-# Each of the bench's four constraints of dlxtp_1 lies within 15 ps of the kit's own tt table
-# at 0.01/0.01 ns, and no other of the four does: a swapped edge, a swapped setup and hold or
-# a turned sign would land outside, and so would a factor of 2.
-test kit-constraints-liberty "dlxtp_1 setup and hold at tt match the kit's Liberty, each its own entry alone" -body {
-    set run [run_figures tt_025C_1v80.out]
+# The four constraints of D against GATE's fall (ps), by setup_rise, setup_fall, hold_rise
+# and hold_fall, from table(KIND, DIR) of the point at GATE slew C and D slew D (ns).
+proc constraints {table c d} {
+    set values {}
     foreach kind {setup hold} {
         foreach dir {rise fall} {
-            set table [kit_table D GATE ${kind}_falling ${dir}_constraint]
-            dict set liberty ${kind}_$dir [expr {1000 * [char::libread::nearest $table 0.01 0.01]}]
+            dict set values ${kind}_$dir [expr {1000 * [char::libread::nearest [{*}$table $kind $dir] $c $d]}]
         }
     }
+    return $values
+}
+
+proc kit_constraint {kind dir} {
+    return [kit_table D GATE ${kind}_falling ${dir}_constraint]
+}
+
+proc our_constraint {kind dir} {
+    set path [file join $::root lib ugard__tt_025C_1v80.lib]
+    set cell [char::libread::cell [char::libread::read $path ug_latp_1] ug_latp_1]
+    return [char::libread::table [char::libread::timing [char::libread::pin $cell D] GATE ${kind}_falling] ${dir}_constraint]
+}
+
+# The run's four constraints of SIDE, each under its Liberty key, from figures NAME_ps with
+# NAME one of setup_rise ... with SUFFIX added (_table_0_1 for a grid point).
+proc run_constraints {run side suffix} {
+    set values {}
+    foreach key {setup_rise setup_fall hold_rise hold_fall} {
+        dict set values $key [dict get $run ${side}_$key${suffix}_ps]
+    }
+    return $values
+}
+
+# For each of the bench's values, the Liberty entries within TOLERANCE ps of it.
+proc near_entries {bench liberty tolerance} {
     set matches {}
-    dict for {key value} $liberty {
+    dict for {key value} $bench {
         set near {}
         dict for {other expected} $liberty {
-            if {abs([dict get $run kit_${key}_ps] - $expected) <= 15} {
+            if {abs($value - $expected) <= $tolerance} {
                 lappend near $other
             }
         }
         lappend matches $key $near
-        foreach wrong [list [expr {2 * [dict get $run kit_${key}_ps]}] [expr {-[dict get $run kit_${key}_ps]}]] {
-            if {abs($wrong - [dict get $liberty $key]) <= 15} {
+    }
+    return $matches
+}
+
+# The same, where twice or the negative of a value within TOLERANCE of its own entry fails.
+proc own_entries {bench liberty tolerance} {
+    dict for {key value} $bench {
+        foreach wrong [list [expr {2 * $value}] [expr {-$value}]] {
+            if {abs($wrong - [dict get $liberty $key]) <= $tolerance} {
                 error "$key: twice or the negative of the bench's value would pass"
             }
         }
     }
-    set matches
+    return [near_entries $bench $liberty $tolerance]
+}
+
+# Each of the bench's four constraints of dlxtp_1 lies within 15 ps of the kit's own tt table
+# at 0.01/0.01 ns, and no other of the four does: a swapped edge, a swapped setup and hold or
+# a turned sign would land outside, and so would a factor of 2.
+test kit-constraints-liberty "dlxtp_1 setup and hold at tt match the kit's Liberty, each its own entry alone" -body {
+    own_entries [run_constraints [run_figures tt_025C_1v80.out] kit ""] [constraints kit_constraint 0.01 0.01] 15
 } -result {setup_rise setup_rise setup_fall setup_fall hold_rise hold_rise hold_fall hold_fall}
+
+# The same at GATE slew 0.01 ns and D slew 0.5 ns, where the bench lies within 10 ps of each
+# entry and at least 73 ps from every other. Every entry of the point with the slews
+# exchanged is 58 ps or more away, so a transposed table fails too.
+test kit-grid-liberty "dlxtp_1 at GATE slew 0.01 ns, D slew 0.5 ns matches the kit's Liberty, each its own entry alone" -body {
+    set bench [run_constraints [run_figures tt_025C_1v80.out] kit _table_0_1]
+    list [own_entries $bench [constraints kit_constraint 0.01 0.5] 15] \
+        [near_entries $bench [constraints kit_constraint 0.5 0.01] 15]
+} -result {{setup_rise setup_rise setup_fall setup_fall hold_rise hold_rise hold_fall hold_fall} {setup_rise {} setup_fall {} hold_rise {} hold_fall {}}}
+
+# Our cell's search starts from the committed Liberty value of the same point, so it lands
+# within one step of it (6.2 to 11.1 ps at GATE slew 0.5 ns and D slew 1.5 ns). Every other
+# entry of that point lies 140 ps or more away, and every entry of the exchanged point 30 ps
+# or more.
+test ug-grid-liberty "ug_latp_1 at GATE slew 0.5 ns, D slew 1.5 ns matches our committed Liberty, each its own entry alone" -body {
+    set bench [run_constraints [run_figures tt_025C_1v80.out] ug _table_1_2]
+    list [own_entries $bench [constraints our_constraint 0.5 1.5] 12] \
+        [near_entries $bench [constraints our_constraint 1.5 0.5] 12]
+} -result {{setup_rise setup_rise setup_fall setup_fall hold_rise hold_rise hold_fall hold_fall} {setup_rise {} setup_fall {} hold_rise {} hold_fall {}}}
 
 test kit-pulse-delay-liberty "dlxtp_1 pulse width within 15 ps and mean GATE-to-Q delay within 10% of the kit's Liberty" -body {
     set run [run_figures tt_025C_1v80.out]

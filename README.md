@@ -95,7 +95,7 @@ Each runs from the repository root; `make` runs them as the flow needs.
 | `char/main.tcl` | `tclsh char/main.tcl CELL CORNER` | characterises a cell at a corner of `signoff/corners-ci.toml` (or `-cold`) from `build/extracted/CELL.spice`, in one ngspice session, into `build/char/CORNER/CELL.dict` |
 | `char/write_lib.tcl` | `tclsh char/write_lib.tcl CORNER OUT.lib DICT ...` | writes the Liberty library of a corner from the cells' results |
 | `char/write_verilog.tcl` | `tclsh char/write_verilog.tcl CELL LIB OUT.v` | writes a cell's Verilog model, its `specify` block read from the Liberty file |
-| `benches/timing.tcl` | run by signoff: `tclsh benches/timing.tcl CELL KITCELL` | setup, hold and pulse width by bisection, clock-to-output delay and energy per cycle of the cell and its kit cell, in one ngspice session |
+| `benches/timing.tcl` | run by signoff: `tclsh benches/timing.tcl CELL KITCELL` | setup, hold and pulse width by bisection, clock-to-output delay and energy per cycle of the cell and its kit cell, and setup and hold of both at the nine points of the constraint grid, in one ngspice session |
 | `blocks/check_rails.tcl` | in OpenROAD: `source blocks/check_rails.tcl; ugard_rails::check` | each placed instance's supply pins against the met1 special-wire rails: every port on a rail of its own net and on no other supply net's rail; prints a line per bad pin and fails, else prints the count of pins and rails |
 | `blocks/rails_of_odb.tcl` | `RAILS_ODB=FILE.odb openroad -no_init -exit blocks/rails_of_odb.tcl` | reads a database and runs the rail test on it |
 | `tools/routability` | `tools/routability --netlist V --route-log LOG --cell CELL --lef LEF ... [--macro NAME ...]` | the cell's instances, pins and nets in a routed netlist, the detailed router's iterations and violations, and each macro's met1 blockage and free met1 tracks |
