@@ -99,7 +99,7 @@ Each runs from the repository root; `make` runs them as the flow needs.
 | `blocks/check_rails.tcl` | in OpenROAD: `source blocks/check_rails.tcl; ugard_rails::check` | each placed instance's supply pins against the met1 special-wire rails: every port on a rail of its own net and on no other supply net's rail; prints a line per bad pin and fails, else prints the count of pins and rails |
 | `blocks/rails_of_odb.tcl` | `RAILS_ODB=FILE.odb openroad -no_init -exit blocks/rails_of_odb.tcl` | reads a database and runs the rail test on it |
 | `tools/routability` | `tools/routability --netlist V --route-log LOG --cell CELL --lef LEF ... [--macro NAME ...]` | the cell's instances, pins and nets in a routed netlist, the detailed router's iterations and violations, and each macro's met1 blockage and free met1 tracks |
-| `tools/stage` | `tools/stage NAME COMMAND ...` | runs a stage and prints its wall and CPU time (user and system, with children); exits with the command's status |
+| `tools/stage` | `tools/stage NAME COMMAND ...` | runs a stage and prints its wall and CPU time (user and system, with children) and the command's exit status, or `no timing` where GNU time wrote no figures; exits with the command's status |
 | `tools/check_area` | `tools/check_area CELL ...` | each cell's LEF size against its `CELL_area` row; stands in for signoff's area row (`signoff/pending`); exits 1 if a cell is over |
 | `tools/check_pcells` | `tools/check_pcells [DIR]` | each sweep case's extracted finger count, W, L and model against the request, from `DIR/CELL.spice` (default `build/extracted`); exits 1 on any difference or unreadable netlist |
 | `tests/all.tcl` | `tclsh tests/all.tcl` | runs every `tests/*.test` in a tclsh of its own; a skipped test counts as failed; the last line, `ugard: N passed, N failed`, also goes to `build/tests/summary.txt` |
