@@ -164,3 +164,77 @@ cores.
 
 The whole 2-core run used 10.1 CPU-minutes of the plan's 191. The glitch and taper benches
 and the faults of the ICGs come with their own issues and are measured on 2 cores.
+
+Timing bench with the constraint grid
+=====================================
+
+Since commit 7fcb071, ``timing_ug_latp_1`` searches setup and hold at the nine points of the
+constraint grid for ug_latp_1 and for sky130_fd_sc_hd__dlxtp_1, both in one ngspice session
+at each corner. We measured one run at each CI corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, cell
+     - trials
+     - wall
+     - CPU
+   * - tt_025C_1v80, ug_latp_1
+     - 272
+     - 61.2 s
+     - 59.2 s
+   * - tt_025C_1v80, dlxtp_1
+     - 492
+     - 119.0 s
+     - at most 123.4 s
+   * - tt_025C_1v80, whole ``signoff sim``
+     - 764
+     - 183.0 s
+     - 182.6 s
+   * - ss_125C_1v60, ug_latp_1
+     - 272
+     - 60.0 s
+     - 57.3 s
+   * - ss_125C_1v60, dlxtp_1
+     - 513
+     - 106.5 s
+     - 106.5 s
+   * - ss_125C_1v60, whole ``signoff sim``
+     - 785
+     - 169.8 s
+     - 169.0 s
+
+The runs are ``/usr/bin/time -f "%e %U %S" signoff sim signoff/ugard.toml timing_ug_latp_1
+--corner tt_025C_1v80`` and the same with ``--corner ss_125C_1v60``, on commit 7fcb071 after
+``make views``, one after the other on this machine (8 cores, shared with other work). Each
+run is one tclsh and one ngspice with one thread (the bench's ``.spiceinit`` sets
+``num_threads=1``), so each used one core. The trials are the counts that the bench prints on
+stderr, and each run's ngspice log holds as many ``tran`` commands. The whole run's figures
+are GNU ``time``'s.
+
+The split between the two cells was taken by a sampler outside the repository. It read the
+CPU time of the bench's tclsh and of its ngspice from ``/proc`` every 50 ms, and marked the
+moment the kit cell's first trial (``alter ckit_q``) reached the ngspice log, so the split is
+good to one trial (about 0.2 s). A cell's wall time runs from the bench's start to the split,
+or from the split to the bench's end. The rest of the whole run is signoff's own work, which
+includes extracting both cells, and took 3.3 s of wall time and 5.3 s of CPU at ss. At tt the
+sampler missed the bench's last CPU reading, so the kit cell's CPU there is the run's less
+ours, with signoff's own work included.
+
+A trial of either cell costs about 0.21 s of CPU, so the kit cell costs more because it runs
+more trials. Of the 32 points of its tables that start from a neighbour, 26 at tt and 29 at ss
+do not bracket within 30% and are searched again over the full range, at 14 trials each. Its
+four tables thus take 462 trials at tt and 483 at ss, where a full-range search of every point
+would take 440. The trial counts are those of the run on commit 13611f0 in the note *Timing
+bench of ug_latp_1*, section Constraint grid, and GNU ``time``'s wall times are 4% shorter
+than that run's.
+
+For the full library we assume that each of the ten cells has a bench that costs as much as
+ug_latp_1's with its kit twin, which is the whole run's CPU at each corner. One cell at both
+CI corners then costs 182.6 + 169.0 = 351.6 CPU-s, and ten cells 3516 CPU-s, or 58.6
+CPU-minutes. The projection is over the plan's 30 CPU-minutes for all signoff benches (timing,
+glitch and taper) by 28.6 CPU-minutes, so the timing bench alone would take nearly twice the
+line. On 2 cores the twenty runs go two at a time, so they would take
+(183.0 + 169.8) x 10 / 2 = 1764 s, or 29.4 minutes of wall time, if two runs side by side each
+run as fast as one alone. Note that the row for the signoff benches in the table above is from
+commit 9d54ff1, before the grid, and that one cell's bench now costs 5.9 CPU-minutes.
