@@ -3,10 +3,13 @@ Design review
 =============
 
 This is the project's review table. It holds every finding of the design review of the plan
-(DR-1 to DR-14) and of the second review (DR-15 to DR-19), with its failing case, its severity,
-the fix or the reason for none, and what shows the fix holds. The second review was done by
-reading the plan and the specification, with nothing simulated. Its cases also came to the
-project as an issue. Where no test or run shows a fix yet, the row names the step of the plan
+(DR-1 to DR-14), of the second review (DR-15 to DR-19) and of the third (DR-20 to DR-29), with
+its failing case, its severity, the fix or the reason for none, and what shows the fix holds.
+The second review was done by reading the plan and the specification, with nothing simulated.
+The third measured what had landed (the characteriser on the kit cell's own netlist, the whole
+constraint grid of ug_latp_1 beside dlxtp_1's, the routability report of cgreg and a random
+probe of the primitives), and then read the changed plan. The cases of both came to the
+project as issues. Where no test or run shows a fix yet, the row names the step of the plan
 that will (the plan, section 12) and the row of ``signoff/pending`` that keeps it open. Runs
 are named by command and commit.
 
@@ -287,6 +290,102 @@ Findings
      - open
      - ``pcells:spec:ion`` in ``signoff/pending``, with the figures of commit b8abb9e
        (*On-current bench*).
+   * - DR-21, one bench point hid a setup table that loses to the kit's
+     - ug_latp_1 drove its input t-gate's nfet and its feedback t-gate's pfet from the raw
+       GATE, so a 1.5 ns GATE edge closed the storage over its whole ramp. Its committed tt
+       Liberty gave a worse-edge setup of 1.055, 0.897 and 0.813 ns across the D slews at
+       that GATE slew, where dlxtp_1's is 0.047, 0.127 and 0.156 ns. The bench's one point
+       passed.
+     - blocking
+     - ``timing_CELL`` compares both cells at the nine points of the constraint grid, bounded
+       by the locked rows CELL_setup_table (50 ps) and CELL_hold_table (25 ps). Every cell
+       buffers its clock input inside, so that no transmission gate and no storage node sees
+       the raw clock.
+     - in part
+     - The grid bench and its tests (``tests/timing.test``, the hand checks
+       ``kit-grid-liberty`` and ``ug-grid-liberty``) landed in commit 7fcb071, whose run
+       gives the excess of the cell as drawn: 1015.9 ps setup at tt and 963.6 ps at ss, 26.0
+       ps hold at tt (*Timing bench of ug_latp_1*, Constraint grid). The redrawn cell is not
+       built yet, so both rows stay in ``signoff/pending``.
+   * - DR-22, met1 straps inside a cell leave the router no met1 track across it
+     - ug_latp_1 joined its n and p drains by six vertical met1 straps, which block 17.9% of
+       its area in met1 (dlxtp_1: 4.7%) and every horizontal met1 track away from its rails,
+       0 of 16 free with the supply counted, where dlxtp_1 leaves 4 of 8.
+     - major
+     - Wiring inside a cell is poly and li1, with short horizontal met1 jumpers only where the
+       cell still leaves as many free met1 tracks per row as its kit twin (DR-27).
+       ``tools/routability`` reports each macro's free tracks beside the kit cell's.
+     - in work
+     - ``tools/routability`` in ``make block`` prints the figures of ug_latp_1 as drawn. The
+       redrawn layout is not built yet.
+   * - DR-23, an nfet of w 0.415 is returned as special_nfet_01v8 and extracted as nfet_01v8
+     - ``ugard::nfet -w 0.415`` returns model special_nfet_01v8, but Magic extracts
+       sky130_fd_pr__nfet_01v8 w=0.415, and signoff's LVS takes the two models as one.
+     - blocking
+     - The nfet's model boundary follows what Magic extracts, with a sweep case at 0.415 whose
+       extracted model is checked.
+     - not built
+     - ``brief:case:nfet_model_boundary`` in ``signoff/pending``.
+   * - DR-24, a gate contact and via stacks on every terminal break met1.2
+     - ``ugard::nfet -w 1.0 -nf 2 -gate top`` with ``ugard::via_stack`` on every terminal
+       leaves the gate stack's met1 0.125 um from the others (met1.2 asks 0.14).
+     - minor
+     - The fet places its gate contact so that stacks on every terminal are clean, or
+       ``via_stack`` refuses a box that would break spacing; a sweep case covers it.
+     - not built
+     - ``brief:case:gate_stack_spacing`` in ``signoff/pending``.
+   * - DR-25, the frame and the wiring procs take garbled numbers
+     - ``ugard::frame C 010 {}`` draws 8 sites, ``0x5`` draws 5, ``{{NaN 0.7}}`` ends in a
+       bare Tcl error, and ``ugard::r foo 0 0 1 1`` paints nothing without an error.
+     - minor
+     - The frame and ``r``, ``pcon``, ``mcon`` read every number with the package's own
+       number check and fail with the proc, parameter, value and limit.
+     - not built
+     - ``brief:case:garbled_numbers`` in ``signoff/pending``.
+   * - DR-26, a negative-edge gate cannot meet grid rows against a positive-edge twin
+     - ug_icgn_1's latch closes on CLK falling and dlclkp_1's on CLK rising. A buffer only
+       shifts the internal edge, so the sum of worse setup and worse hold is set by the edge
+       direction: 373 against 133 ps for dlxtp_1 and dlxtn_1 at a 1.5 ns clock edge.
+     - major
+     - ug_icgn_1 has no grid rows. Its one-point rows are unchanged.
+     - shown
+     - The locked limits file, copied in commit 7fcb071, holds grid rows for every cell but
+       ug_icgn_1 and says why in its header.
+   * - DR-27, a buffered clock, li1-only wiring and the area bound may not fit together
+     - 8 sites (20.02 um2) break ug_latp_1's area bound of 18.768 um2, so the redrawn latch
+       has 7 sites, 12 half-row sites once the tap columns are taken out, as many as
+       dlxtp_1's. An inverter's li1 drain join leaves no li1 track over it in a half row.
+     - major
+     - Met1 inside a cell is allowed where the cell still leaves at least as many free
+       horizontal met1 tracks per row as its kit twin (dlxtp_1 leaves 4 of 8), and vertical
+       straps are avoided.
+     - in work
+     - The redrawn layout is not built yet.
+   * - DR-28, the nine-point bench costs about 94 s a cell and corner
+     - Eight more points with four searches each add about 224 seeded trials for our cell
+       and 384 for the kit's, so ten cells at two corners would cost 31 to 42 CPU-minutes
+       against the 30 CPU-minute line for all benches.
+     - major
+     - The kit cell's grid searches are seeded from the neighbouring point, as ours are, and
+       the bench's cost per cell and corner is recorded with the projection for ten cells.
+     - in part
+     - Seeding landed in commit 7fcb071 (``tests/timing.test``). *Budget*, Timing bench with
+       the constraint grid, measures commit 7fcb071: 272 trials for ug_latp_1 and 492 to 513
+       for dlxtp_1 a corner, 352 CPU-s a cell at both corners, and 58.6 CPU-minutes for ten
+       cells. The projection is over the line. Most of the kit cell's seeded searches miss
+       their bracket and search the full range again, and the kit cell is simulated again in
+       every cell's bench, so the line is still open.
+   * - DR-29, the lock change turns CI red until the project follows it
+     - Once the new limits are in the shared lock, signoff's ``lock`` fails on every
+       submission that has not copied them, the grid rows then fail until the bench prints
+       them, and the redraw breaks the context of ``swap_d_gate.patch``.
+     - major
+     - The lock copy, the bench's grid figures and the pending rows they need land in one
+       commit, and the patch is rebuilt with the redrawn cell.
+     - in part
+     - Commit 7fcb071 holds the lock copy, the grid figures and the two pending rows, and
+       ``signoff run signoff/ugard.toml`` on it ends in SIGNOFF OPEN with the lock passing.
+       The patch is rebuilt when the cell is redrawn.
 
 Found while building the first cell
 ===================================
