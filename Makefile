@@ -128,7 +128,7 @@ block: views
 	$(BLOCK_FLOW) WORK_HOME=$(abspath build/blocks/cgreg) finish >> build/log/cgreg.flow.log 2>&1 \
 	  || { tail -40 build/log/cgreg.flow.log; exit 1; }
 	RAILS_ODB=$(BLOCK_ODB)/6_final.odb $(RAILS)
-	python3 tools/routability --netlist $(BLOCK_ODB)/6_final.v \
+	set -o pipefail; python3 tools/routability --netlist $(BLOCK_ODB)/6_final.v \
 	  --route-log build/blocks/cgreg/logs/sky130hd/cgreg/base/5_2_route.log --cell ug_latp_1 \
 	  --lef lef/ug_latp_1.lef --lef $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
 	  --macro sky130_fd_sc_hd__dlxtp_1 --macro sky130_fd_sc_hd__dlclkp_1 | tee build/blocks/cgreg/routability.txt

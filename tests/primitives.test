@@ -715,7 +715,7 @@ test frame-cell-name {frame with a cell name that is not one} -body {
 test frame-result {frame 7 sites with one crossing: its result} -body {
     ugard::reset
     ugard::frame tcell 7 {{1.0 1.17}}
-} -result {width 3.220 height 5.440 crossings {{1.0 1.17}} ntaps {{1.400 2.635 2.715 2.805}} ptaps 0.145}
+} -result {width 3.220 height 5.440 crossings {{1.0 1.17}} ntaps {{1.400 2.635 2.715 2.805}} ptaps 0.145 upper_ptaps 0.145}
 
 # --- crossings against the side edges (li.3 = 0.17) ------------------------------------------
 test frame-crossing-left-near {crossing {0.1 0.27}, within li.3 of the left edge} -body {
@@ -944,9 +944,34 @@ test frame-ptaps-columns {-ptaps {0 6}: two p+ taps at each VGND edge, centred o
     list [dict get $f ptaps] [llength [layer_rects psubdiff]]
 } -result {{0.145 2.905} 4}
 
+test frame-upper-ptaps {-upper_ptaps {6}: the lower half's p+ tap in site 0, the upper half's in site 6} -body {
+    ugard::reset
+    set f [ugard::frame tcell 7 {} -upper_ptaps {6}]
+    set H [ugard::i 5.44]
+    set lower {}
+    set upper {}
+    foreach r [layer_rects psubdiff] {
+        lassign $r x0 y0 x1 y1
+        if {$y1 < $H / 2} { lappend lower [format %.3f [ugard::um $x0]] } else { lappend upper [format %.3f [ugard::um $x0]] }
+    }
+    list [dict get $f ptaps] [dict get $f upper_ptaps] $lower $upper
+} -result {0.145 2.905 0.145 2.905}
+
+test frame-upper-ptaps-empty {frame -upper_ptaps {}} -body {
+    attempt {ugard::frame tcell 7 {} -upper_ptaps {}}
+} -result {1 {ugard::frame: upper_ptaps is empty; each VGND edge needs a p+ tap} 0}
+
+test frame-upper-ptaps-past-end {frame of 7 sites, -upper_ptaps {7}} -body {
+    attempt {ugard::frame tcell 7 {} -upper_ptaps {7}}
+} -result {1 {ugard::frame: upper ptap site '7' is outside 0 to 6} 0}
+
+test frame-upper-ptaps-word {frame -upper_ptaps {a}} -body {
+    attempt {ugard::frame tcell 7 {} -upper_ptaps {a}}
+} -result {1 {ugard::frame: upper ptap site 'a' is outside 0 to 6} 0}
+
 test frame-unknown-option {frame with an unknown option} -body {
     attempt {ugard::frame tcell 7 {} -ntaps {0}}
-} -result {1 {ugard::frame: unknown parameter 'ntaps' (known: ptaps)} 0}
+} -result {1 {ugard::frame: unknown parameter 'ntaps' (known: ptaps, upper_ptaps)} 0}
 
 test frame-option-no-value {frame with -ptaps and no value} -body {
     attempt {ugard::frame tcell 7 {} -ptaps}

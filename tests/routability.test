@@ -86,6 +86,14 @@ test route-rising "violations 0, 4: the final count is the last, not the least" 
     lsearch -all -inline [split [lindex [tool block.v rising.log cell.lef] 1] \n] violations_*
 } -result {{violations_0 = 0} {violations_1 = 4} {violations_final = 4}}
 
+test route-tiles "guides tiles and stubborn tiles iterations after the optimization iterations count as the next" -body {
+    lsearch -all -inline [split [lindex [tool block.v guides.log cell.lef] 1] \n] violations_*
+} -result {{violations_0 = 7} {violations_1 = 3} {violations_2 = 2} {violations_3 = 1} {violations_4 = 0} {violations_final = 0}}
+
+test route-unknown-iteration "an iteration of a kind the tool does not know" -body {
+    tool block.v unknown-iteration.log cell.lef
+} -result {1 {routability: unknown-iteration.log: line 4: cannot read DRT-0195 line: [INFO DRT-0195] Start 1st repair iteration.}}
+
 test route-missing "a missing route log" -body {
     tool block.v no-such.log cell.lef
 } -result {1 {routability: no-such.log: cannot read: No such file or directory}}

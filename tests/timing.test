@@ -600,8 +600,8 @@ test kit-grid-liberty "dlxtp_1 at GATE slew 0.01 ns, D slew 0.5 ns matches the k
 } -result {{setup_rise setup_rise setup_fall setup_fall hold_rise hold_rise hold_fall hold_fall} {setup_rise {} setup_fall {} hold_rise {} hold_fall {}}}
 
 # Our cell's search starts from the committed Liberty value of the same point, so it lands
-# within one step of it (6.2 to 11.1 ps at GATE slew 0.5 ns and D slew 1.5 ns). Every other
-# entry of that point lies 140 ps or more away, and every entry of the exchanged point 30 ps
+# within one step of it (0 to 4.3 ps at GATE slew 0.5 ns and D slew 1.5 ns). Every other
+# entry of that point lies 52 ps or more away, and every entry of the exchanged point 22 ps
 # or more.
 test ug-grid-liberty "ug_latp_1 at GATE slew 0.5 ns, D slew 1.5 ns matches our committed Liberty, each its own entry alone" -body {
     set bench [run_constraints [run_figures tt_025C_1v80.out] ug _table_1_2]
@@ -631,9 +631,10 @@ set devices {
 }
 
 # Full swings per clock cycle of each net that the supply charges, read from each netlist:
-# the enable's inverters swing twice, the data's inverter and the storage loop once.
+# the enable's inverters swing twice, the data's inverter, the storage loop and the stacks
+# of the clocked inverters once.
 set toggles [dict create \
-    ug_latp_1 {gn 2 dn 1 x 1 xb 1 y 1 Q 1} \
+    ug_latp_1 {gn 2 gp 2 dn 1 x 1 xb 1 sn1 1 sp1 1 sn2 1 sp2 1 Q 1} \
     sky130_fd_sc_hd__dlxtp_1 {a_27_47 2 a_193_47 2 a_299_47 1 a_560_47 1 a_713_21 1 Q 1
         a_465_47 1 a_465_369 1 a_644_413 1 a_659_47 1}]
 

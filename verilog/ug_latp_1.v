@@ -28,11 +28,11 @@ module ug_latp_1 (
 
     specify
         // delays at the grid point nearest 0.05 ns and 0.005 pF: 0.0531329 ns, 0.00342157 pF
-        (D => Q) = (0.1788, 0.2667);
-        (posedge GATE => (Q +: D)) = (0.1602, 0.2447);
+        (D => Q) = (0.3627, 0.3088);
+        (posedge GATE => (Q +: D)) = (0.3279, 0.3467);
         // setup and hold at the middle point: GATE 0.5 ns, D 0.5 ns
-        $setuphold(negedge GATE, posedge D, 0.4252, -0.2687);
-        $setuphold(negedge GATE, negedge D, 0.4135, -0.2532);
+        $setuphold(negedge GATE, posedge D, 0.1599, -0.1369);
+        $setuphold(negedge GATE, negedge D, 0.0312, -0.0207);
         // pulse width at the first point: GATE 0.01 ns
         $width(posedge GATE, 0.1470);
     endspecify

@@ -1,96 +1,132 @@
 namespace eval ug_latp_1 {}
 
+# A poly contact with its lower-left corner at x y; pad and li say along which axis the
+# poly and li1 enclosures take their longer side (v or h), as ugard::pcon does for both.
+proc ug_latp_1::pc {x y pad li} {
+    set x1 [expr {$x + 0.17}]
+    set y1 [expr {$y + 0.17}]
+    if {$pad eq "v"} { set px 0.05; set py 0.08 } else { set px 0.08; set py 0.05 }
+    if {$li eq "v"} { set lx 0.0; set ly 0.08 } else { set lx 0.08; set ly 0.0 }
+    ugard::r poly [expr {$x - $px}] [expr {$y - $py}] [expr {$x1 + $px}] [expr {$y1 + $py}]
+    ugard::r polycont $x $y $x1 $y1
+    return [ugard::r locali [expr {$x - $lx}] [expr {$y - $ly}] [expr {$x1 + $lx}] [expr {$y1 + $ly}]]
+}
+
 proc ug_latp_1::draw {} {
-    set f [ugard::frame ug_latp_1 7 {{0.17 0.34} {0.625 1.745}} -ptaps {0}]
+    set f [ugard::frame ug_latp_1 7 {{1.23 1.40} {1.65 1.82} {2.02 2.29} {2.77 3.01}} \
+        -ptaps {0} -upper_ptaps {3}]
 
-    # ---- bottom half ----------------------------------------------------------------
-    ugard::nfet -w 0.42 -nf 1 -origin {0.585 0.235} -inset {0.10 0.14}
-    ugard::pfet -w 0.56 -nf 1 -origin {0.585 1.805} -inset {0.08 0.06}
-    ugard::nfet -w 0.42 -nf 2 -origin {1.535 0.235} -inset {0.10 0.14}
-    ugard::pfet -w 0.56 -nf 2 -origin {1.535 1.805} -inset {0.08 0.06}
+    # ---- BOTTOM HALF: both clocked inverters sharing X, and inv2 ------------------------
+    # n row: MNI MNC1 | X | MNC2 MNF, then MN2 on the VGND region shared with MNF
+    ugard::nfet -w 0.42 -nf 4 -sd {c n c n n} -origin {0.605 0.235} -inset {0.10 0.06}
+    ugard::nfet -w 0.42 -sd {c c} -origin {2.37 0.235} -inset {0.10 0.06}
+    # p row in mirror order: MPF MPC2 | X | MPC1 MPI, then MP2
+    ugard::pfet -w 0.59 -nf 4 -sd {c n c n n} -origin {0.605 1.775} -inset {0.10 0.06}
+    ugard::pfet -w 0.59 -sd {c c} -origin {2.37 1.775} -inset {0.10 0.06}
 
-    # GATE: invG1's gate column, on through the middle into TG2's pfet gate; its contact at
-    # level L, and a poly bar at L to TG1's nfet gate.
-    ugard::r poly 0.85 0.785 1.0 1.675
-    ugard::r poly 0.85 2.495 1.0 2.945
-    ugard::pcon 0.885 0.93 h
-    set gate_pin [ugard::r locali 0.605 0.845 1.05 1.015]
-    ugard::r locali 0.605 0.765 0.775 1.015
-    ugard::r poly 1.0 0.78 1.95 0.945
-    # TG1's pfet gate GN: contact at level U.
-    ugard::pcon 1.875 1.47
-    ugard::r poly 1.8 1.63 1.95 1.68
-    # D: n and p gates joined, contact at level L, pin li1 over the VSS column.
-    ugard::r poly 2.23 0.785 2.38 1.675
-    ugard::pcon 2.305 0.93
-    set d_pin [ugard::r locali 2.22 0.845 2.615 1.015]
-    ugard::r locali 2.22 0.765 2.615 1.015
+    # supply contacts
+    ugard::r locali 0.645 0.0 0.815 0.30
+    ugard::r locali 2.41 0.0 2.58 0.30
+    ugard::r locali 0.645 2.30 0.815 2.72
+    # MPI and MP2's VPWR region lies between crossings, so it reaches the rail through an
+    # mcon of its own; invD and inv4's VPWR contact above joins it.
+    ugard::r locali 2.41 2.30 2.58 3.45
+    ugard::r mcon 2.41 2.59 2.58 2.76
 
-    # GN at level U, from the lane over the tap column to TG1's pfet gate.
-    ugard::r locali 0.17 1.385 1.96 1.555
-    # VSS sources down to the li1 rail; VPWR sources by met1 stubs from the rail.
-    ugard::r locali 0.625 0.0 0.795 0.595
-    ugard::r locali 2.435 0.0 2.605 0.595
-    foreach x {0.71 2.52} {
-        ugard::mcon $x 2.30
-        ugard::r metal1 [expr {$x - 0.115}] 2.40 [expr {$x + 0.115}] 2.50
-    }
-    # met1 straps joining n and p drains: GN (also taking the level-U li1), X, DN.
-    foreach {x levels} {1.14 {0.51 1.47 2.0} 1.66 {0.51 2.0} 2.09 {0.51 2.0}} {
-        foreach y $levels { ugard::mcon $x $y h }
-        ugard::r metal1 [expr {$x - 0.145}] 0.395 [expr {$x + 0.145}] 2.115
-    }
+    # gate columns through the gap: GP and GN run on across VPWR
+    ugard::r poly 0.87 0.75 1.02 0.90
+    ugard::r poly 0.87 1.32 1.02 1.70
+    ugard::r poly 1.23 0.75 1.38 2.75
+    ugard::r poly 1.66 0.75 1.81 4.18
+    ugard::r poly 2.02 0.75 2.17 0.85
+    ugard::r poly 2.02 2.45 2.17 2.60
+    ugard::r poly 2.635 0.75 2.785 1.70
 
-    # ---- crossings ------------------------------------------------------------------
-    # GN lane over the tap column, from level U below to level U' above.
-    ugard::r locali 0.17 1.385 0.34 4.085
-    # X: up from TG1's p contact, along the VPWR line, up into TG2's p contact.
-    ugard::r locali 1.575 1.805 1.745 2.805
-    ugard::r locali 0.625 2.635 1.745 2.805
-    ugard::r locali 0.625 2.635 0.795 3.055
+    # X: n and p drains joined, and on to MN2 and MP2's gate
+    ugard::r locali 1.435 0.30 1.605 2.30
+    ugard::r locali 1.435 1.37 2.67 1.54
+    pc 2.50 1.37 v v
 
-    # ---- top half (mirrored: nfets at the top edge, pfets by the VPWR line) --------------
-    ugard::nfet -w 0.36 -nf 3 -origin {0.585 4.845} -inset {0.08 0.10}
-    ugard::pfet -w 0.42 -nf 3 -origin {0.585 3.075}
-    ugard::nfet -w 0.65 -nf 1 -origin {2.395 4.555} -inset {0.06 0.10}
-    ugard::pfet -w 0.88 -nf 1 -origin {2.395 3.075}
+    # XB: n and p drains joined and up across VPWR; MNF's gate beside it
+    ugard::r locali 2.84 0.30 3.01 3.035
+    pc 2.07 0.87 v h
+    ugard::r locali 1.99 0.87 3.01 1.04
 
-    # TG2's nfet gate GN: contact at level U', the pad shifted off inv3's.
-    ugard::pcon 0.865 4.0
-    ugard::r poly 0.85 4.165 1.0 4.715
-    ugard::r locali 0.17 3.915 0.95 4.085
-    # inv3's gate XB: contact at U', li1 to inv2's drain.
-    ugard::r poly 1.28 3.625 1.43 4.715
-    ugard::pcon 1.355 4.0
-    ugard::r locali 1.27 3.915 2.085 4.085
-    # inv2's gate X: contact at level L' (pad along y, li1 along x), fed at L' from TG2's
-    # X strap; a poly bar carries X on to inv4's gate.
-    ugard::r poly 1.71 3.625 1.86 4.715
-    ugard::r poly 1.65 4.375 1.92 4.705
-    ugard::r polycont 1.70 4.455 1.87 4.625
-    ugard::r locali 0.625 4.455 1.95 4.625
-    ugard::r poly 1.86 4.225 2.81 4.40
-    ugard::r poly 2.66 4.085 2.81 4.425
-    # Q: n and p drains joined on li1; the pin reaches track 2.99.
-    ugard::r locali 2.865 3.975 3.035 4.535
-    set q_pin [ugard::r locali 2.865 4.0 3.075 4.5]
+    # DN: MNI's gate, fed from MPI's column by a finger and a met1 jumper on track 2.21
+    pc 0.77 0.87 h h
+    ugard::r locali 0.69 0.87 1.23 1.04
+    ugard::r locali 1.06 0.87 1.23 2.30
+    pc 2.07 2.60 v v
+    ugard::r locali 2.07 2.04 2.24 3.25
+    ugard::r locali 2.005 3.0 2.24 3.45
+    ugard::mcon 1.145 2.21 h
+    ugard::mcon 2.155 2.21 h
+    ugard::r metal1 1.0 2.095 2.30 2.325
 
-    # VSS sources up to the li1 rail; VPWR sources by met1 stubs down from the rail.
-    ugard::r locali 1.485 5.185 1.655 5.44
-    ugard::r locali 2.435 5.185 2.605 5.44
-    foreach x {1.57 2.52} {
-        ugard::mcon $x 3.14
-        ugard::r metal1 [expr {$x - 0.115}] 2.94 [expr {$x + 0.115}] 3.0
-    }
-    # met1 straps: X (also taking the level-L' li1), Y, XB (also taking the level-U' li1).
-    foreach {x levels} {0.71 {3.285 4.54 4.94} 1.14 {3.285 4.94} 2.0 {3.285 4.0 4.94}} {
-        foreach y $levels { ugard::mcon $x $y h }
-        ugard::r metal1 [expr {$x - 0.145}] 3.17 [expr {$x + 0.145}] 5.055
-    }
+    # XB to MPF's gate by a met1 jumper on track 1.53
+    pc 0.72 1.37 h v
+    ugard::mcon 0.805 1.53 h
+    ugard::mcon 2.925 1.53 h
+    ugard::r metal1 0.66 1.415 3.07 1.645
 
-    # ---- pins -------------------------------------------------------------------------
-    # Each pin's li1 holds a whole track crossing: GATE (0.69, 0.85), D (2.53, 0.85),
-    # Q (2.99, 4.25).
+    # ---- CROSSINGS ------------------------------------------------------------------------
+    # GP ends on a contact in the VPWR gap; XB lands on inv4's gate column
+    pc 1.23 2.785 v v
+    pc 2.77 2.785 v v
+    ugard::r poly 2.66 2.705 2.99 3.035
+
+    # ---- TOP HALF: invG1 and invG2, invD and inv4 -------------------------------------
+    # invG1 and invG2: the p row is drawn as two devices so that the VPWR contact clears
+    # the GATE pad below it.
+    ugard::pfet -w 0.55 -sd {c n} -origin {0.145 3.405} -inset {0.16 0.06}
+    ugard::pfet -w 0.55 -sd {c c} -origin {0.655 3.405} -inset {0.16 0.06}
+    ugard::nfet -w 0.42 -nf 2 -sd {c c c} -origin {0.145 4.785} -inset {0.06 0.10}
+    # invD and inv4
+    ugard::pfet -w 0.69 -nf 2 -sd {c c c} -origin {1.965 3.19} -inset {0.10 0.16}
+    ugard::nfet -w 0.42 -nf 2 -sd {c c c} -origin {1.965 4.785} -inset {0.06 0.10}
+
+    # supply contacts
+    ugard::r locali 0.695 2.72 0.865 3.60
+    ugard::r locali 0.615 5.10 0.785 5.44
+    ugard::r locali 2.435 5.10 2.605 5.44
+
+    # GATE: contact below invG1's pfet, the pin on track (0.23, 3.23)
+    pc 0.275 2.995 v h
+    ugard::r poly 0.41 2.915 0.56 3.30
+    ugard::r poly 0.41 4.0 0.56 4.80
+    set gate_pin [ugard::r locali 0.145 2.995 0.525 3.315]
+
+    # GN: the column from below turns onto invG2's gate; a contact joins invG1's drains
+    ugard::r poly 0.84 4.03 1.81 4.18
+    ugard::r poly 0.84 4.03 0.99 4.80
+    pc 0.82 4.225 v v
+    ugard::r locali 0.185 4.225 0.99 4.395
+    ugard::r locali 0.185 3.485 0.355 5.185
+
+    # GP: invG2's drains and the contact below
+    ugard::r locali 1.23 2.705 1.40 3.60
+    ugard::r locali 1.16 3.20 1.40 3.60
+    ugard::r locali 1.16 3.20 1.33 5.0
+
+    # DN: invD's p drain sits on the contact below; its n drain is reached round the D
+    # contact
+    ugard::r locali 1.865 3.68 2.175 3.85
+    ugard::r locali 1.865 3.68 2.035 4.77
+    ugard::r locali 1.865 4.60 2.175 4.77
+
+    # D: contact in the gap, the pin on track (2.53, 4.25)
+    ugard::r poly 2.23 3.90 2.38 4.70
+    pc 2.205 4.165 v v
+    set d_pin [ugard::r locali 2.205 4.165 2.615 4.40]
+
+    # XB: inv4's gate column from the crossing contact
+    ugard::r poly 2.66 2.705 2.81 4.70
+
+    # Q: n and p drains joined, the pin on track (2.99, 4.25)
+    ugard::r locali 2.865 3.21 3.035 5.185
+    set q_pin [ugard::r locali 2.865 3.91 3.075 4.60]
+
+    # ---- PINS ---------------------------------------------------------------------------
     ugard::emit_label D locali $d_pin {3 input signal}
     ugard::emit_label GATE locali $gate_pin {4 input signal}
     ugard::emit_label Q locali $q_pin {5 output signal}

@@ -16,8 +16,10 @@ proc ugard::frame {cell width crossings args} {
     if {$width > 64} {
         error "$name: width=$width is above 64 sites"
     }
-    set p [params $name [list [list ptaps list {0} "" ""]] $args]
+    set p [params $name [list [list ptaps list {0} "" ""] [list upper_ptaps list "-" "" ""]] $args]
     set ptaps [dict get $p ptaps]
+    set upper [dict get $p upper_ptaps]
+    if {$upper eq "-"} { set upper $ptaps }
     set last [expr {$width - 1}]
     set wum [expr {$width * [t site_width]}]
     # A crossing nearer a side than li.3 would meet a neighbour's VPWR li1, which runs to
@@ -36,12 +38,14 @@ proc ugard::frame {cell width crossings args} {
         }
         foreach v $c { if {[catch {i $v}]} { error "$name: crossing '$c' is off the [t grid] um grid" } }
     }
-    if {![llength $ptaps]} {
-        error "$name: ptaps is empty; each VGND edge needs a p+ tap"
-    }
-    foreach k $ptaps {
-        if {![string is integer -strict $k] || $k < 0 || $k > $last} {
-            error "$name: ptap site '$k' is outside 0 to $last"
+    foreach {key what sites} [list ptaps "ptap site" $ptaps upper_ptaps "upper ptap site" $upper] {
+        if {![llength $sites]} {
+            error "$name: $key is empty; each VGND edge needs a p+ tap"
+        }
+        foreach k $sites {
+            if {![string is integer -strict $k] || $k < 0 || $k > $last} {
+                error "$name: $what '$k' is outside 0 to $last"
+            }
         }
     }
 
@@ -141,13 +145,14 @@ proc ugard::frame {cell width crossings args} {
 
     # p+ tap columns at both VGND edges, inside the keep-out, joined to the li1 rail.
     set ptcols {}
+    set upcols {}
     set pw [i [t ptap_width]]
     set py0 [i [t ptap_y0]]
     set py1 [i [t ptap_y1]]
-    foreach k $ptaps {
-        set cx [i [track_x $k]]
-        set x0 [expr {$cx - $pw / 2}]
-        foreach mirror {0 1} {
+    foreach mirror {0 1} sites [list $ptaps $upper] {
+        foreach k $sites {
+            set cx [i [track_x $k]]
+            set x0 [expr {$cx - $pw / 2}]
             set ya [expr {$mirror ? $H - $py1 : $py0}]
             set t [tap -type p -dir v -length [format %.3f [um [expr {$py1 - $py0}]]] \
                 -origin [list [format %.3f [um $x0]] [format %.3f [um $ya]]]]
@@ -155,11 +160,12 @@ proc ugard::frame {cell width crossings args} {
             lassign $li lx0 ly0 lx1 ly1
             if {$mirror} {
                 emit locali $lx0 $ly1 $lx1 [expr {$H - $lh}]
+                lappend upcols [format %.3f [um $x0]]
             } else {
                 emit locali $lx0 $lh $lx1 $ly0
+                lappend ptcols [format %.3f [um $x0]]
             }
         }
-        lappend ptcols [format %.3f [um $x0]]
     }
 
     # Implant bands (mask hints, internal units), as hd cells lay them: nsdm from
@@ -172,13 +178,12 @@ proc ugard::frame {cell width crossings args} {
     set ke [i [t kit_edge_implant]]
     set pe [i [t ptap_psdm_y0]]
     set pt [expr {[i [t psdm_y0]] - [ri psd.2]}]
-    set cols {}
-    foreach k $ptaps {
-        set sx [i [expr {$k * [t site_width]}]]
-        lappend cols [list $sx [expr {$sx + [i [t site_width]]}]]
-    }
-    set cols [lsort -integer -index 0 $cols]
-    foreach mirror {0 1} {
+    foreach mirror {0 1} sites [list $ptaps $upper] {
+        set cols {}
+        foreach k [lsort -integer -unique $sites] {
+            set sx [i [expr {$k * [t site_width]}]]
+            lappend cols [list $sx [expr {$sx + [i [t site_width]]}]]
+        }
         set x 0
         foreach c $cols {
             lassign $c ca cb
@@ -234,7 +239,7 @@ proc ugard::frame {cell width crossings args} {
     emit_label VPWR metal1 $r1 {2 inout power}
 
     return [dict create width [format %.3f [um $W]] height [format %.3f [um $H]] \
-        crossings $crossings ntaps $ntaps ptaps $ptcols]
+        crossings $crossings ntaps $ntaps ptaps $ptcols upper_ptaps $upcols]
 }
 
 # A rectangle in the bottom half, or its mirror about the cell's middle line.

@@ -8,8 +8,8 @@ double-height cell frame), and the library builds double-height latches and inte
 gates from them.
 
 Built so far: the template and frame (`ugard_dbl` site, 0.46 x 5.44 um), the primitives of
-release 0.1 with their sweep, the characteriser, and `ug_latp_1`, a positive-level t-gate D
-latch (14 transistors, 7 sites) with its schematic, layout, LEF, Liberty at the two CI
+release 0.1 with their sweep, the characteriser, and `ug_latp_1`, a positive-level D
+latch (18 transistors, 7 sites, GATE buffered twice inside, clocked inverters at the storage node) with its schematic, layout, LEF, Liberty at the two CI
 corners and Verilog with a `specify` block, timed beside `sky130_fd_sc_hd__dlxtp_1`, and the
 block `cgreg`, which OpenROAD-flow-scripts places and routes with ug_latp_1 among the kit's hd
 cells. What the brief asks for and is not built or not met yet is listed, a row each, in
@@ -58,7 +58,7 @@ clamps. Each returns a dict with `bbox` and `terminals` (rectangles in Magic int
 | `ugard::tap` | `-type` (p, n), `-length` (from 0.415), `-origin`, `-dir` (h, v), `-pitch` (0.34), `-mcon` (0), `-well` (0; n taps) | a licon.1-wide tap strip with licons, li1 and optional mcons; an n tap's well at least nwell.1 | `contacts`, `mcons`; terminals `li1`, `diff` |
 | `ugard::guard_ring` | `-type` (p, n), `-inner` ({x0 y0 x1 y1}, the box the ring surrounds, 0.51 to 200 a side), `-width` (0.17, to 2.0), `-met1` (1) | a closed ring of tap diffusion with licon strips stopping licon.2 short of the inner corners, a li1 loop and a met1 loop with mcons; an n ring has an n-well under all it surrounds | `contacts`, `mcons`; terminals `li1`, `met1`, `outer` |
 | `ugard::via_stack` | `-box` (the li1 to land on), `-to` (met1, met2), `-rows`, `-cols` (0: as many as fit) | mcons with met1 (m1.4, m1.5, at least m1.6), and for met2 via1 areas with met2 (via.4a, via.5a, m2.4, m2.5, at least m2.6) | `mcons` {rows cols}, `vias`; terminals `met1`, `met2` |
-| `ugard::frame` | cell, width in sites (4 to 64), crossings (li1 x-extents across VPWR), `-ptaps` ({0}: the sites of the p+ tap columns) | the double-height frame: rails, well, implant hints, n+ tap segments between the crossings, p+ tap columns, ports VGND and VPWR | width, height, crossings, ntaps, ptaps |
+| `ugard::frame` | cell, width in sites (4 to 64), crossings (li1 x-extents across VPWR), `-ptaps` ({0}: the sites of the p+ tap columns), `-upper_ptaps` (the upper half's sites; default those of `-ptaps`) | the double-height frame: rails, well, implant hints, n+ tap segments between the crossings, p+ tap columns in each half, ports VGND and VPWR | width, height, crossings, ntaps, ptaps, upper_ptaps |
 | `ugard::r`, `ugard::pcon`, `ugard::mcon` | a layer and a rectangle; a centre and an axis | a wiring rectangle; a poly contact; an mcon with its met1 | the rectangle that other wiring joins |
 
 Every number of the frame is in `tcl/ugard/template.tcl` (`ugard::t KEY`), and every rule value
@@ -95,11 +95,11 @@ Each runs from the repository root; `make` runs them as the flow needs.
 | `char/main.tcl` | `tclsh char/main.tcl CELL CORNER` | characterises a cell at a corner of `signoff/corners-ci.toml` (or `-cold`) from `build/extracted/CELL.spice`, in one ngspice session, into `build/char/CORNER/CELL.dict` |
 | `char/write_lib.tcl` | `tclsh char/write_lib.tcl CORNER OUT.lib DICT ...` | writes the Liberty library of a corner from the cells' results |
 | `char/write_verilog.tcl` | `tclsh char/write_verilog.tcl CELL LIB OUT.v` | writes a cell's Verilog model, its `specify` block read from the Liberty file |
-| `benches/timing.tcl` | run by signoff: `tclsh benches/timing.tcl CELL KITCELL` | setup, hold and pulse width by bisection, clock-to-output delay and energy per cycle of the cell and its kit cell, and setup and hold of both at the nine points of the constraint grid, in one ngspice session |
+| `benches/timing.tcl` | run by signoff: `tclsh benches/timing.tcl CELL KITCELL` | setup, hold and pulse width by bisection, clock-to-output delay and energy per cycle of the cell and its kit cell, in one ngspice session |
 | `blocks/check_rails.tcl` | in OpenROAD: `source blocks/check_rails.tcl; ugard_rails::check` | each placed instance's supply pins against the met1 special-wire rails: every port on a rail of its own net and on no other supply net's rail; prints a line per bad pin and fails, else prints the count of pins and rails |
 | `blocks/rails_of_odb.tcl` | `RAILS_ODB=FILE.odb openroad -no_init -exit blocks/rails_of_odb.tcl` | reads a database and runs the rail test on it |
 | `tools/routability` | `tools/routability --netlist V --route-log LOG --cell CELL --lef LEF ... [--macro NAME ...]` | the cell's instances, pins and nets in a routed netlist, the detailed router's iterations and violations, and each macro's met1 blockage and free met1 tracks |
-| `tools/stage` | `tools/stage NAME COMMAND ...` | runs a stage and prints its wall and CPU time (user and system, with children) and the command's exit status, or `no timing` where GNU time wrote no figures; exits with the command's status |
+| `tools/stage` | `tools/stage NAME COMMAND ...` | runs a stage and prints its wall and CPU time (user and system, with children); exits with the command's status |
 | `tools/check_area` | `tools/check_area CELL ...` | each cell's LEF size against its `CELL_area` row; stands in for signoff's area row (`signoff/pending`); exits 1 if a cell is over |
 | `tools/check_pcells` | `tools/check_pcells [DIR]` | each sweep case's extracted finger count, W, L and model against the request, from `DIR/CELL.spice` (default `build/extracted`); exits 1 on any difference or unreadable netlist |
 | `tests/all.tcl` | `tclsh tests/all.tcl` | runs every `tests/*.test` in a tclsh of its own; a skipped test counts as failed; the last line, `ugard: N passed, N failed`, also goes to `build/tests/summary.txt` |
