@@ -241,7 +241,10 @@ proc char::latch::leakage {bench} {
     variable quick
     lassign [pins $bench] data enable active
     set inactive [expr {1 - $active}]
-    set hold 12e-9
+    # A clocked inverter's stack node left floating by a state settles over tens of
+    # microseconds at gmin 1e-15, and draws nanowatts until it has: 12 ns read 100 to 400
+    # times the settled leakage of ug_latp_1, 10 us up to 1.6 times, 200 us within 1%.
+    set hold 200e-6
     # states in order: D enable Q, the enable given as open (1) or closed (0)
     set states {{1 1 1} {0 1 0} {0 0 0} {1 0 0} {1 1 1} {1 0 1} {0 0 1}}
     set dedges {}

@@ -238,3 +238,9 @@ line. On 2 cores the twenty runs go two at a time, so they would take
 (183.0 + 169.8) x 10 / 2 = 1764 s, or 29.4 minutes of wall time, if two runs side by side each
 run as fast as one alone. Note that the row for the signoff benches in the table above is from
 commit 9d54ff1, before the grid, and that one cell's bench now costs 5.9 CPU-minutes.
+
+A whole ``.ci/run`` of commit b369ed9 on a fresh clone, under ``taskset -c 6,7`` (2 cores of
+the shared machine) with CI=true and HOME empty, ran from 22:23:26 to 22:32:44, about 9.3
+minutes. Its stages sum to 558 s of wall time, and signoff's ``spec`` check, which runs
+``timing_ug_latp_1`` at both corners, took 185 s of it. That bounds one cell's benches at 6.2
+CPU-minutes on 2 cores, against the 1.6 of the table above.

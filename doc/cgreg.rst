@@ -142,7 +142,11 @@ Routability
 ===========
 
 ``tools/routability`` reads the final Verilog netlist, the detailed router's log and the cells'
-LEF. ``make block`` prints it into ``build/blocks/cgreg/routability.txt``. From the run above:
+LEF. ``make block`` prints it into ``build/blocks/cgreg/routability.txt``. The figures below
+are of the redrawn ug_latp_1: ``make block`` on the tree of commit 11e3936 (the flow then
+stopped at the report, which did not yet read the router's "guides tiles" and "stubborn
+tiles" iterations; the report was run again with the fixed tool on the same flow outputs).
+The block figures earlier in this note are of commit 9d54ff1.
 
 .. list-table::
    :header-rows: 1
@@ -153,10 +157,10 @@ LEF. ``make block`` prints it into ``build/blocks/cgreg/routability.txt``. From 
      - 16, 48, 48
    * - nets that reach ug_latp_1's pins
      - 28
-   * - detailed route, optimization iterations
-     - 2
+   * - detailed route, iterations
+     - 5 (three optimization, one guides tiles, one stubborn tiles)
    * - violations after each iteration
-     - 17, then 0
+     - 4, 4, 2, 2, then 0
 
 .. list-table::
    :header-rows: 1
@@ -164,24 +168,28 @@ LEF. ``make block`` prints it into ``build/blocks/cgreg/routability.txt``. From 
    * - cell
      - size (um)
      - met1 of signal pins and obstructions
-     - horizontal met1 tracks free from edge to edge (supply metal aside)
+     - horizontal met1 tracks free from edge to edge, supply metal aside
+     - the same, supply counted
    * - ug_latp_1
      - 3.22 x 5.44
-     - 3.14 um2, 17.9% of the cell
-     - 4 of 16
+     - 0.85 um2, 4.9% of the cell
+     - 14 of 16
+     - 10 of 16 (4 in the lower row, 6 in the upper)
    * - sky130_fd_sc_hd__dlxtp_1
      - 5.52 x 2.72
      - 0.71 um2, 4.7%
      - 6 of 8
+     - 4 of 8
    * - sky130_fd_sc_hd__dlclkp_1
      - 6.44 x 2.72
      - 0.80 um2, 4.6%
      - 7 of 8
+     - 5 of 8
 
 A track is free when a 0.14 um met1 wire on it keeps 0.14 um from every shape of the cell.
-ug_latp_1's met1 straps (the drains that join its nfets to its pfets) take nearly four times
-dlxtp_1's share of met1, and the four tracks they leave lie under the cell's own rails, so no
-met1 track crosses the cell. The router still finished clean in two iterations, with 28 nets
-on the latches' 48 pins. At 46% utilization the block is small, so this shows little about a
-denser placement. Moving the straps to li1 where the crossings allow would give tracks back,
-and is a layout change of its own.
+The drawn ug_latp_1 of commit 9d54ff1 joined its drains by six vertical met1 straps (3.14 um2,
+17.9% of the cell) and left no track free with the supply counted. The redrawn cell wires on
+poly and li1 with two horizontal met1 jumpers in its lower row (tracks at y = 1.53 and
+2.21 um), so it leaves 4 tracks free in the lower row and 6 in the upper, against 4 for
+dlxtp_1's one row. At 46% utilization the block is small, so the router's clean finish shows
+little about a denser placement.

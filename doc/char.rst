@@ -123,8 +123,10 @@ Tables
      - supply energy of the edge, less half the load's C VDD^2 and the leakage
    * - leakage
      - six states of D, GATE and Q
-     - each state held 12 ns, the mean supply power over its last 4 ns, at gmin 1e-15 (at
-       ngspice's default of 1e-12 the junction conductances draw several times the leakage)
+     - each state held 200 us, the mean supply power over its last third, at gmin 1e-15 (at
+       ngspice's default of 1e-12 the junction conductances draw several times the leakage).
+       A clocked inverter's stack node that a state leaves floating settles over tens of
+       microseconds, so shorter holds read its charging current as leakage.
 
 The energy of an output edge follows the convention of the kit's files, so that a falling
 output at a heavy load has a negative internal energy (the load's charge is returned).
@@ -159,7 +161,9 @@ Results of ug_latp_1
 ====================
 
 A few entries of ``lib/ugard__tt_025C_1v80.lib`` and ``lib/ugard__ss_125C_1v60.lib``, as
-written on commit a43fc72 (ps, fF, pW):
+written on commit a43fc72 for the 14-transistor cell (ps, fF, pW). The cell redrawn in commit
+11e3936 has new tables, which this note does not quote. *Timing bench of ug_latp_1* gives its
+single-point figures and its grid beside dlxtp_1's.
 
 .. list-table::
    :header-rows: 1

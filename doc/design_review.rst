@@ -301,12 +301,15 @@ Findings
        by the locked rows CELL_setup_table (50 ps) and CELL_hold_table (25 ps). Every cell
        buffers its clock input inside, so that no transmission gate and no storage node sees
        the raw clock.
-     - in part
+     - shown
      - The grid bench and its tests (``tests/timing.test``, the hand checks
-       ``kit-grid-liberty`` and ``ug-grid-liberty``) landed in commit 7fcb071, whose run
-       gives the excess of the cell as drawn: 1015.9 ps setup at tt and 963.6 ps at ss, 26.0
-       ps hold at tt (*Timing bench of ug_latp_1*, Constraint grid). The redrawn cell is not
-       built yet, so both rows stay in ``signoff/pending``.
+       ``kit-grid-liberty`` and ``ug-grid-liberty``) landed in commit 7fcb071, whose run gave
+       the old cell's excess: 1015.9 ps setup at tt and 963.6 ps at ss, 26.0 ps hold at tt.
+       ug_latp_1 redrawn in commit 11e3936 buffers GATE twice and feeds only GN and GP to
+       its clocked inverters. The runs of ``signoff sim`` on that commit give a greatest
+       setup excess of 33.7 ps at tt and -15.0 ps at ss, and a greatest hold excess of 4.7
+       and 14.1 ps (*Timing bench of ug_latp_1*, Constraint grid), and both rows left
+       ``signoff/pending``.
    * - DR-22, met1 straps inside a cell leave the router no met1 track across it
      - ug_latp_1 joined its n and p drains by six vertical met1 straps, which block 17.9% of
        its area in met1 (dlxtp_1: 4.7%) and every horizontal met1 track away from its rails,
@@ -315,9 +318,10 @@ Findings
      - Wiring inside a cell is poly and li1, with short horizontal met1 jumpers only where the
        cell still leaves as many free met1 tracks per row as its kit twin (DR-27).
        ``tools/routability`` reports each macro's free tracks beside the kit cell's.
-     - in work
-     - ``tools/routability`` in ``make block`` prints the figures of ug_latp_1 as drawn. The
-       redrawn layout is not built yet.
+     - shown
+     - ``tools/routability`` in ``make block`` on commit 11e3936: the redrawn ug_latp_1 has
+       0.85 um2 of met1 (4.9% of the cell) and leaves 10 of its 16 tracks free with the
+       supply counted, 4 in each row at least (*cgreg*, Routability).
    * - DR-23, an nfet of w 0.415 is returned as special_nfet_01v8 and extracted as nfet_01v8
      - ``ugard::nfet -w 0.415`` returns model special_nfet_01v8, but Magic extracts
        sky130_fd_pr__nfet_01v8 w=0.415, and signoff's LVS takes the two models as one.
@@ -359,8 +363,11 @@ Findings
      - Met1 inside a cell is allowed where the cell still leaves at least as many free
        horizontal met1 tracks per row as its kit twin (dlxtp_1 leaves 4 of 8), and vertical
        straps are avoided.
-     - in work
-     - The redrawn layout is not built yet.
+     - shown
+     - ug_latp_1 of commit 11e3936 fits 18 transistors in 7 sites with two horizontal met1
+       jumpers in its lower row and leaves 4 free tracks in that row and 6 in the upper
+       (*ug_latp_1*, Layout). The upper half's p+ tap column moved between the two inverter
+       pairs (``ugard::frame -upper_ptaps``).
    * - DR-28, the nine-point bench costs about 94 s a cell and corner
      - Eight more points with four searches each add about 224 seeded trials for our cell
        and 384 for the kit's, so ten cells at two corners would cost 31 to 42 CPU-minutes
@@ -382,10 +389,11 @@ Findings
      - major
      - The lock copy, the bench's grid figures and the pending rows they need land in one
        commit, and the patch is rebuilt with the redrawn cell.
-     - in part
+     - shown
      - Commit 7fcb071 holds the lock copy, the grid figures and the two pending rows, and
        ``signoff run signoff/ugard.toml`` on it ends in SIGNOFF OPEN with the lock passing.
-       The patch is rebuilt when the cell is redrawn.
+       Commit 11e3936 rebuilds ``swap_d_gate.patch`` for the redrawn schematic and layout,
+       and signoff's ``faults`` check catches it in ``.ci/run`` on that commit.
 
 Found while building the first cell
 ===================================
@@ -475,6 +483,13 @@ Found while building the characteriser
        edge, where the kit's tables give a negative setup for dlxtp_1.
      - Kept, since the value is safe and follows the plan's rule. signoff's ``arcs`` finds
        the cell disturbed 30% short of it. Noted in *The characteriser*, Known pessimism.
+   * - With each leakage state held 12 ns, the redrawn ug_latp_1's Liberty read 1.9 to 4.4 nW
+       in three states, where signoff's operating points give 8 and 91 pW, and ``arcs``
+       failed (``.ci/run`` on commit 11e3936). A clocked inverter's stack node left floating
+       by a state settles over tens of microseconds at gmin 1e-15.
+     - Each leakage state is held 200 us. The Liberty values then lie within 1% of signoff's
+       figures at gmin 1e-15 (8.11 against 8.04 pW at tt and 91.06 against 91.06 pW at ss,
+       state !D&GATE&!Q).
    * - ``signoff extract`` gives our cell wire resistance and the kit cell capacitance only,
        so the timing bench compares unlike netlists, in the kit cell's favour.
      - Stated in *Timing bench of ug_latp_1*. Every row of ug_latp_1 is met all the same.

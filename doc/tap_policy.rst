@@ -6,8 +6,11 @@ Every ugard cell ties its own wells, with guard taps drawn by the tap primitive
 (``ugard::tap``, placed by ``ugard::frame``). The p+ taps are short columns at both VGND
 edges, in sites that each cell names and counts in its width. A strip along the whole rail
 would leave no room for an nfet (design review DR-18). The n+ taps are segments under VPWR
-between the crossings. In ug_latp_1 the p+ columns sit in site 0 and one n+ segment runs
-from x = 1.975 to 2.715 um.
+between the crossings. In ug_latp_1 as redrawn (commit 11e3936) the p+ columns sit in site 0
+of the lower half and site 3 of the upper half, and one n+ segment runs from x = 0.505 to
+1.0 um. The distances and currents below were measured on the layout of commit 3313be3 (p+
+columns in site 0 of both halves, n+ segment from x = 1.975 to 2.715 um) and have not been
+measured again on the redrawn cell.
 
 The hd rows around our cells keep the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 for the kit cells
 in them. The flow's tapcell step places it at the kit's distance, as OpenROAD-flow-scripts'
@@ -26,9 +29,9 @@ process, so the main handle a cell layout has on R_w and R_b is the distance fro
 to its tap.
 
 We do not claim anything from the second lever. Our cells keep the hd well geometry (n-well
-from 1.305 um above each VGND line), and the closest n and p diffusions are 0.60 um apart in
-both ug_latp_1 (inv4) and sky130_fd_sc_hd__dlxtp_1 (measured on both GDS with KLayout's
-separation check).
+from 1.305 um above each VGND line), and the closest n and p diffusions were 0.60 um apart in
+both ug_latp_1 of commit 3313be3 (inv4) and sky130_fd_sc_hd__dlxtp_1 (measured on both GDS
+with KLayout's separation check).
 
 Section 4.11 gives no value for the drop. We take 0.6 V, as the plan does in section 6. That
 is below the "about 0.7 V" that *VLSI Design*, section 6.8, gives for a conducting

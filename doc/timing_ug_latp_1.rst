@@ -191,11 +191,10 @@ Liberty files.
 Results
 =======
 
-``signoff sim signoff/ugard.toml timing_ug_latp_1 --corner tt_025C_1v80`` and the same with
-``--corner ss_125C_1v60``, on commit 141ccf5 with ``benches/timing.tcl`` not yet committed.
-The bench's runs within ``.ci/run`` on a fresh clone of commit a7b7965 (8 cores, and
-``taskset -c 0,1``) printed every figure the same, to the last digit. The bench with the
-constraint grid prints these figures the same too (section Constraint grid).
+``signoff sim signoff/ugard.toml timing_ug_latp_1 --corner tt_025C_1v80 --out build/signoff/sim_tt``
+and the same with ``--corner ss_125C_1v60 --out build/signoff/sim_ss``, side by side on commit
+11e3936 (the redrawn cell). Their outputs are committed as ``tests/cases/timing/tt_025C_1v80.out``
+and ``ss_125C_1v60.out``.
 
 .. list-table::
    :header-rows: 1
@@ -206,54 +205,54 @@ constraint grid prints these figures the same too (section Constraint grid).
      - ug_latp_1, ss
      - dlxtp_1, ss
    * - setup, D rise
-     - 120.2
+     - 179.3
      - 204.3
-     - 216.9
+     - 283.1
      - 333.2
    * - setup, D fall
-     - 164.9
+     - 50.4
      - 34.2
-     - 302.8
+     - 95.1
      - 80.8
    * - hold, D rise
-     - -78.0
+     - -170.0
      - -192.8
-     - -133.5
+     - -263.4
      - -313.5
    * - hold, D fall
-     - -115.3
+     - -36.8
      - -24.2
-     - -179.1
+     - -71.0
      - -62.9
    * - pulse width, storing 1
-     - 100.2
+     - 147.0
      - 177.8
-     - 186.7
+     - 236.4
      - 303.8
    * - pulse width, storing 0
-     - 147.0
+     - 102.9
      - 98.7
-     - 274.5
+     - 183.2
      - 185.1
    * - GATE to Q, Q rise
-     - 160.2
+     - 328.0
      - 323.2
-     - 253.7
+     - 505.7
      - 516.3
    * - GATE to Q, Q fall
-     - 244.7
+     - 346.7
      - 290.9
-     - 378.2
+     - 552.8
      - 488.2
    * - GATE to Q, mean
-     - 202.5
+     - 337.3
      - 307.1
-     - 315.9
+     - 529.2
      - 502.3
    * - energy per cycle
-     - 40.05
+     - 52.71
      - 59.25
-     - 32.11
+     - 42.64
      - 47.70
 
 .. list-table::
@@ -262,48 +261,46 @@ constraint grid prints these figures the same too (section Constraint grid).
    * - specification figure
      - tt_025C_1v80
      - ss_125C_1v60
-     - limit
+     - limit (stretch)
    * - setup_ratio
-     - 0.807 (164.9 / 204.3)
-     - 0.909 (302.8 / 333.2)
-     - 1.25
+     - 0.877 (179.3 / 204.3)
+     - 0.850 (283.1 / 333.2)
+     - 1.25 (1.0)
    * - hold_excess_ps
-     - -53.8 (-78.0 less -24.2)
-     - -70.6 (-133.5 less -62.9)
-     - -500 to 25
+     - -12.6 (-36.8 less -24.2)
+     - -8.1 (-71.0 less -62.9)
+     - -500 to 25 (0)
    * - delay_ratio
-     - 0.659
-     - 0.629
-     - 1.25
+     - 1.099
+     - 1.054
+     - 1.25 (1.0)
    * - energy_ratio
-     - 0.676
-     - 0.673
+     - 0.890
+     - 0.894
      - (1.0)
+   * - setup_table_excess_ps
+     - 33.7
+     - -15.0
+     - -2000 to 50
+   * - hold_table_excess_ps
+     - 4.7
+     - 14.1
+     - -2000 to 25
 
-Every row holds at both corners, the stretch rows too. Note that the worse data edge is not
-the same in the two cells. Our setup is worst for D falling and our hold for D rising, while
-the kit cell's setup is worst for D rising and its hold for D falling. Edge by edge, our hold
-at tt is later than the kit cell's for D rising (-78.0 against -192.8 ps) and earlier for D
-falling (-115.3 against -24.2 ps). The specification compares the worse edges.
+Every binding row holds at both corners. Of the stretch rows, setup, hold and energy hold,
+and the delay row does not (1.10 at tt and 1.05 at ss against 1.0). Our GATE to Q path runs
+through both GATE inverters, the input clocked inverter, inv2 and inv4.
 
-Our cell has one clock inverter, where the kit cell has two, and a single inverter from the
-storage node to Q, where the kit cell has two. The C V^2 sum below gives 11.6 fJ a cycle to
-our clock inverter's output and 27.4 fJ to the kit's two.
-
-Without the grid, each corner took 122 trials (46 for our cell, 76 for the kit cell). ``/usr/bin/time`` gave
-31.6 s of user time for the tt command and 30.1 s for ss, ngspice and signoff's own work
-included, on the shared machine. Earlier runs of the same commands took 31 to 39 s. A kit trial takes about 0.3 s, of which ngspice's transient analysis is about
-0.16 s. The remainder lies outside ngspice's analysis, and we did not split it further.
-Loading the models and both netlists takes 0.3 s, once a session.
+Each run took 272 trials for our cell and 492 (tt) or 513 (ss) for the kit cell, and 250.9 s
+(tt) and 248.7 s (ss) as the bench prints it, with both runs and a block flow sharing the
+machine.
 
 Constraint grid
 ---------------
 
-The same two commands on commit 13611f0, which measures setup and hold of both cells at the
-nine points of the constraint grid. The outputs are committed as
-``tests/cases/timing/tt_025C_1v80.out`` and ``ss_125C_1v60.out``. Their single-point figures
-are those of the tables above, to the last digit. The tables below give the worse edge of
-each point (ps) and the excess of ours over the kit cell's.
+The same two runs measure setup and hold of both cells at the nine points of the constraint
+grid. The tables give the worse edge of each point (ps) and the excess of ours over the kit
+cell's. The single-point figures above are the grid's point at 0.01 / 0.01 ns.
 
 .. list-table::
    :header-rows: 1
@@ -316,68 +313,68 @@ each point (ps) and the excess of ours over the kit cell's.
      - dlxtp_1, ss
      - excess, ss
    * - 0.01 / 0.01
-     - 164.9
+     - 179.3
      - 204.3
-     - -39.4
-     - 302.8
+     - -25.1
+     - 283.1
      - 333.2
-     - -30.4
+     - -50.1
    * - 0.01 / 0.5
-     - 377.4
+     - 263.6
      - 279.1
-     - 98.3
-     - 519.8
+     - -15.5
+     - 431.8
      - 470.6
-     - 49.2
+     - -38.8
    * - 0.01 / 1.5
-     - 684.3
+     - 444.0
      - 410.3
-     - 274.0
-     - 882.4
+     - 33.7
+     - 574.7
      - 594.1
-     - 288.3
+     - -19.4
    * - 0.5 / 0.01
-     - 421.4
+     - 80.9
      - 103.1
-     - 318.3
-     - 460.3
+     - -22.2
+     - 173.0
      - 217.0
-     - 243.3
+     - -44.0
    * - 0.5 / 0.5
-     - 425.2
+     - 159.9
      - 173.4
-     - 251.8
-     - 589.7
+     - -13.5
+     - 315.6
      - 352.9
-     - 236.8
+     - -37.2
    * - 0.5 / 1.5
-     - 590.0
+     - 239.1
      - 214.0
-     - 376.0
-     - 770.4
+     - 25.1
+     - 454.6
      - 469.7
-     - 300.8
+     - -15.0
    * - 1.5 / 0.01
-     - 1055.3
+     - 9.8
      - 39.3
-     - 1015.9
-     - 1148.0
+     - -29.5
+     - 127.6
      - 184.4
-     - 963.6
+     - -56.9
    * - 1.5 / 0.5
-     - 897.0
+     - 77.2
      - 98.7
-     - 798.3
-     - 1148.0
+     - -21.5
+     - 254.1
      - 309.2
-     - 838.8
+     - -55.1
    * - 1.5 / 1.5
-     - 812.9
+     - 96.3
      - 106.1
-     - 706.8
-     - 1169.5
+     - -9.8
+     - 380.9
      - 414.1
-     - 755.5
+     - -33.2
 
 .. list-table::
    :header-rows: 1
@@ -390,226 +387,76 @@ each point (ps) and the excess of ours over the kit cell's.
      - dlxtp_1, ss
      - excess, ss
    * - 0.01 / 0.01
-     - -78.0
+     - -36.8
      - -24.2
-     - -53.8
-     - -133.5
+     - -12.6
+     - -71.0
      - -62.9
-     - -70.6
+     - -8.1
    * - 0.01 / 0.5
-     - -190.0
+     - -217.7
      - -196.2
-     - 6.2
-     - -306.9
+     - -21.5
+     - -270.0
      - -257.7
-     - -49.2
+     - -12.3
    * - 0.01 / 1.5
-     - -255.9
+     - -283.3
      - -282.0
-     - 26.0
-     - -500.5
+     - -1.3
+     - -514.6
      - -481.7
-     - -18.8
+     - -32.9
    * - 0.5 / 0.01
-     - -63.3
+     - 160.6
      - 166.8
-     - -230.1
-     - -138.0
+     - -6.2
+     - 142.2
      - 145.3
-     - -283.2
+     - -3.1
    * - 0.5 / 0.5
-     - -253.2
+     - -22.0
      - -9.1
-     - -244.0
-     - -342.3
+     - -12.9
+     - -60.7
      - -51.7
-     - -290.5
+     - -9.0
    * - 0.5 / 1.5
-     - -329.1
+     - -165.2
      - -159.7
-     - -169.4
-     - -619.6
+     - -5.5
+     - -300.5
      - -273.0
-     - -346.6
+     - -27.5
    * - 1.5 / 0.01
-     - 40.4
+     - 393.2
      - 388.5
-     - -348.1
-     - -57.4
+     - 4.7
+     - 416.7
      - 402.6
-     - -460.0
+     - 14.1
    * - 1.5 / 0.5
-     - -138.0
+     - 212.6
      - 216.6
-     - -354.6
-     - -251.0
+     - -4.1
+     - 216.6
      - 205.6
-     - -456.6
+     - 11.0
    * - 1.5 / 1.5
-     - -347.9
+     - 5.2
      - 20.7
-     - -368.6
-     - -528.2
+     - -15.5
+     - -23.3
      - -14.9
-     - -513.3
+     - -8.4
 
-.. list-table::
-   :header-rows: 1
-
-   * - specification figure
-     - tt_025C_1v80
-     - ss_125C_1v60
-     - limit
-   * - setup_table_excess_ps
-     - 1015.9 (GATE 1.5 ns, D 0.01 ns)
-     - 963.6 (GATE 1.5 ns, D 0.01 ns)
-     - 50
-   * - hold_table_excess_ps
-     - 26.0 (GATE 0.01 ns, D 1.5 ns)
-     - -18.8 (GATE 0.01 ns, D 1.5 ns)
-     - 25
-
-The setup row fails by far at both corners, and the hold row fails at tt by 1.0 ps (design
-review DR-21). Our setup grows with GATE's slew, where the kit cell's shrinks, so
-the excess is greatest in the slow GATE row. The hold excess at tt lies below one step of
-either cell's search at that point (4.8 ps for ours, 5.0 ps for the kit cell's), so the
-bench cannot tell it from the limit.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - trials, ug_latp_1
-     - trials, dlxtp_1
-     - the bench's own time
-     - ``/usr/bin/time``, wall
-   * - tt_025C_1v80
-     - 272
-     - 492
-     - 186.4 s
-     - 190.6 s
-   * - ss_125C_1v60
-     - 272
-     - 513
-     - 172.5 s
-     - 176.8 s
-
-Our cell's grid takes 7 trials a point. The kit cell's first point takes 14 (12 and the two
-probes). Of its 32 points that start from a neighbour, 26 at tt and 29 at ss do not bracket
-within 30% of the neighbour and are searched again over the full range, at 14 trials each.
-The kit cell's four tables thus took 462 trials at tt and 483 at ss, where a full-range
-search of every point would take 440. The neighbours differ by more than 30% along most
-rows and columns: the kit cell's setup of D fall at tt is 34, 207 and 410 ps along the first
-row, and its hold of D fall -24, 167 and 388 ps down the first column.
-
-Hand checks
-===========
-
-Constraints of the kit cell against its Liberty file
-----------------------------------------------------
-
-The bench's setup and hold of dlxtp_1 at tt are compared with the kit's
-``sky130_fd_sc_hd__tt_025C_1v80.lib``, cell dlxtp_1, pin D, tables ``setup_falling`` and
-``hold_falling`` at GATE and D transition 0.01 ns. The pass criteria of the kit's
-characterisation are not published, and its extraction differs, so we allow 15 ps.
-
-.. list-table::
-   :header-rows: 1
-
-   * - dlxtp_1 at tt (ps)
-     - bench
-     - kit Liberty
-     - difference
-     - nearest other entry, distance
-   * - setup, D rise (rise_constraint)
-     - 204.3
-     - 194.9
-     - 9.5
-     - setup D fall, 166.9
-   * - setup, D fall (fall_constraint)
-     - 34.2
-     - 37.4
-     - -3.2
-     - hold D fall, 60.3
-   * - hold, D rise (rise_constraint)
-     - -192.8
-     - -183.5
-     - -9.2
-     - hold D fall, 166.7
-   * - hold, D fall (fall_constraint)
-     - -24.2
-     - -26.1
-     - 1.9
-     - setup D fall, 61.6
-   * - pulse width (min_pulse_width)
-     - 177.8
-     - 177.5
-     - 0.3
-     - storing 0 (98.7) is 78.8 away
-   * - GATE to Q, mean of rise and fall
-     - 307.1
-     - 291.4
-     - +5.4%
-     - Q rise 323.2 / 310.4, Q fall 290.9 / 272.5
-
-Each bench value lies within 15 ps of its own entry and at least 60 ps from each of the other
-three, so a swapped edge or a swapped setup and hold would fail. A turned sign would miss its
-entry by 50 ps or more, and twice the bench's value by 22 ps (hold, D fall) or more. The pulse width is
-within 0.3 ps, and the level that the bench reports as the better one would be 79 ps off.
-The GATE to Q delay is 5.4% above the kit's table. Its rise and fall are too close to each
-other at this grid point for this comparison to tell them apart. The test
-``kit-constraints-liberty`` in ``tests/timing.test`` checks the first four rows on the
-committed run, and ``kit-pulse-delay-liberty`` the last two.
-
-One grid point of each cell
----------------------------
-
-The same comparison for the kit cell at GATE slew 0.01 ns and D slew 0.5 ns, and for our
-cell at GATE slew 0.5 ns and D slew 1.5 ns against the committed
-``lib/ugard__tt_025C_1v80.lib``. Of the eight points past 0.01/0.01 ns, the kit's tables and
-the bench agree best at the first, within 9.9 ps. At the others the farthest of a point's
-four entries is 19 to 83 ps off, most at slow GATE edges.
-
-.. list-table::
-   :header-rows: 1
-
-   * - at tt (ps)
-     - dlxtp_1, bench
-     - kit Liberty
-     - ug_latp_1, bench
-     - our Liberty
-   * - setup, D rise
-     - 279.1
-     - 279.7
-     - 449.1
-     - 449.1
-   * - setup, D fall
-     - 206.6
-     - 196.7
-     - 590.0
-     - 590.0
-   * - hold, D rise
-     - -266.9
-     - -269.6
-     - -329.1
-     - -329.1
-   * - hold, D fall
-     - -196.2
-     - -186.6
-     - -520.5
-     - -520.5
-
-The kit cell's values lie within 10 ps of their own entries and at least 73 ps from each
-other entry of the point. Our cell's search starts from the Liberty value of the same point,
-and each lands on it. One step of that search is 6.2 to 11.1 ps there, and every other entry
-lies 140 ps or more away. Twice or the negative of any value misses its own entry by more
-than 200 ps. The point with the two slews exchanged has no entry within 58 ps of the kit
-cell's values, nor within 30 ps of ours, so a transposed table would fail too. The tests
-``kit-grid-liberty`` (15 ps) and ``ug-grid-liberty`` (12 ps) check this on the committed run.
-
-Note that a seeded search returns its seed exactly whenever the edge lies within one step
-below it, so our cell's agreement with its Liberty file checks the bench's wiring of each
-point, not the Liberty value to better than a step.
+The greatest setup excess is 33.7 ps at tt, at a 0.01 ns GATE edge and a 1.5 ns D edge,
+where a slowly falling D must cross invD's switching threshold. The greatest hold excess is
+14.1 ps at ss, at a 1.5 ns GATE edge and a 0.01 ns D edge, where the storage closes when
+invG1 switches on the GATE ramp. Runs of the same commands on the layout as first drawn,
+with invD's pfet at 0.64 um and the GATE inverters' nfets at 0.36 um (a tree that was not
+committed), gave 50.6 ps setup excess at tt and 18.8 ps hold excess at ss. invD's pfet and
+the GATE inverters' nfets were then widened until both rows held with margin.
 
 Energy against C VDD^2
 ----------------------
@@ -638,32 +485,36 @@ carries the 3.42 fF load. D and GATE are charged by the sources and left out. A 
      - energy (fJ)
    * - gn (GATE inverted)
      - 2
-     - 3.59
-     - 11.62
+     - 4.88
+     - 15.82
+   * - gp (GATE again)
+     - 2
+     - 3.01
+     - 9.75
    * - dn (D inverted)
      - 1
-     - 1.39
-     - 2.24
+     - 3.69
+     - 5.98
    * - x (storage)
      - 1
-     - 6.96
-     - 11.27
+     - 3.22
+     - 5.22
    * - xb
      - 1
-     - 2.70
-     - 4.37
-   * - y
+     - 5.44
+     - 8.81
+   * - sn1, sp1, sn2, sp2 (stack nodes, taken as one swing)
      - 1
-     - 1.33
-     - 2.15
+     - 1.57
+     - 2.53
    * - Q, with the load
      - 1
-     - 1.26 + 3.42
-     - 7.59
+     - 0.98 + 3.42
+     - 7.13
    * - sum
      -
      -
-     - 39.24
+     - 55.24
 
 .. list-table::
    :header-rows: 1
@@ -705,7 +556,7 @@ carries the 3.42 fF load. D and GATE are charged by the sources and left out. A 
      -
      - 59.09
 
-The bench gives 40.05 fJ for our cell (1.02 times the sum) and 59.25 fJ for the kit cell
+The bench gives 52.71 fJ for our cell (0.95 times the sum) and 59.25 fJ for the kit cell
 (1.00 times). The sum leaves out the short-circuit current and the leakage, and takes the
 junctions at zero bias, which overstates their charge over a swing. These go opposite ways,
 so the close agreement is partly their balance. The test ``energy-cv2`` requires the ratio to
@@ -714,9 +565,10 @@ lie within 0.6 to 1.5 for each cell, which twice or half the bench's energy woul
 Runs
 ====
 
-The figures above are from the two ``signoff sim`` commands under Results, run one after the
-other. Each run's folder is ``build/signoff/ugard-ci.sim.timing_ug_latp_1/spec/timing_ug_latp_1/CORNER/``,
-and signoff empties it at the next ``signoff sim``. The extraction is that of
-``signoff extract signoff/ugard.toml ug_latp_1 sky130_fd_sc_hd__dlxtp_1`` on the same tree,
-committed as ``tests/cases/timing/cells.spice``. The kit trial's split of time is from
-``rusage all`` after one kit setup trial, in ngspice 45 in pipe mode on the tt run's deck.
+The figures above are from the two ``signoff sim`` commands under Results, run side by side
+on commit 11e3936, each with a run folder of its own (``--out``), since two runs may not
+share one. Each run's deck, netlist and log are under ``build/signoff/sim_tt/spec/`` and
+``build/signoff/sim_ss/spec/``. The netlist of both cells that the runs simulated, Magic's
+extraction through ``signoff``, is committed as ``tests/cases/timing/cells.spice``; the two
+runs read the same file. The kit trial's split of time earlier in this note is from
+``rusage all`` after one kit setup trial, in ngspice 45 in pipe mode on an earlier tt deck.

@@ -3,12 +3,12 @@ ug_latp_1
 =========
 
 ug_latp_1 is a positive-level D latch. Q follows D while GATE is high and holds while GATE
-is low. The circuit is the t-gate latch with feedback of *VLSI Design* (M. Michael Vai),
-section 5.3, Fig. 5.11, with both pass devices made transmission gates. TG1 feeds D, inverted,
-into the storage node X. TG2 closes the loop from X through two inverters back to X. Q is an
-inverter of X outside the loop.
+is low. The starting point is the latch with feedback of *VLSI Design* (M. Michael Vai),
+section 5.3. Both the input and the feedback are clocked inverters into the storage node X,
+and GATE is buffered twice inside the cell, so that no clocked device and no storage node
+sees the raw GATE (design review DR-21). Q is an inverter of XB, outside the loop.
 
-Circuit (14 transistors, L = 0.15 um)
+Circuit (18 transistors, L = 0.15 um)
 =====================================
 
 .. list-table::
@@ -21,37 +21,45 @@ Circuit (14 transistors, L = 0.15 um)
    * - invG1
      - GN = !GATE
      - 0.42
-     - 0.56
+     - 0.55
+   * - invG2
+     - GP = !GN
+     - 0.42
+     - 0.55
    * - invD
      - DN = !D
      - 0.42
-     - 0.56
-   * - TG1
-     - DN to X, nfet gate GATE, pfet gate GN
-     - 0.42
-     - 0.56
+     - 0.69
+   * - input clocked inverter
+     - X = !DN while GATE is high; nfet clock GP, pfet clock GN
+     - 0.42, 0.42
+     - 0.59, 0.59
    * - inv2
      - XB = !X
-     - 0.36 (special_nfet_01v8)
      - 0.42
-   * - inv3
-     - Y = !XB
-     - 0.36 (special_nfet_01v8)
-     - 0.42
-   * - TG2
-     - Y to X, nfet gate GN, pfet gate GATE
-     - 0.36 (special_nfet_01v8)
-     - 0.42
+     - 0.59
+   * - feedback clocked inverter
+     - X = !XB while GATE is low; nfet clock GN, pfet clock GP
+     - 0.42, 0.42
+     - 0.59, 0.59
    * - inv4
-     - Q = !X
-     - 0.65
-     - 0.88
+     - Q = !XB
+     - 0.42
+     - 0.69
 
-The pfets are ``sky130_fd_pr__pfet_01v8_hvt``. The nfets under 0.42 um are
-``sky130_fd_pr__special_nfet_01v8``, which is what Magic extracts for them in a standard-cell
-area. The transmission gates take GATE and GN directly, without a second clock inverter.
-The input inverter on D delays the data path, which buys negative hold. The kit's
-sky130_fd_sc_hd__dlxtp_1 does the same.
+The pfets are ``sky130_fd_pr__pfet_01v8_hvt`` and the nfets ``sky130_fd_pr__nfet_01v8``. In
+each clocked inverter the clock device sits next to X and the data device next to the
+supply. Every nfet has the same width, so that two inverters can share a contacted region
+without the 0.325 um region that a width step needs (poly.7 of 0.25 um past the wider gate
+and poly.4 of 0.075 um to the narrower one).
+
+The widths were set on the extracted netlist against the constraint grid. The worst setup
+point at tt is a slow falling D at a fast GATE edge, set by invD's switching threshold, and
+the worst hold point at ss is a falling D at a slow GATE edge, set by how early invG1 switches
+on the GATE ramp. A wider invD pfet moves the first down and the second up, and wider invG
+nfets move the second down, so invD's pfet and both invG nfets are where the two meet. The
+input inverter on D also delays the data path, which buys negative hold, as in the kit's
+sky130_fd_sc_hd__dlxtp_1.
 
 The schematic (``ug_latp_1.sch``) is the LVS reference. xschem writes its netlist in LVS mode
 into ``build/netlist/ug_latp_1.spice``.
@@ -59,27 +67,41 @@ into ``build/netlist/ug_latp_1.spice``.
 Layout (``ug_latp_1.tcl``)
 ==========================
 
-The cell is seven ``ugard_dbl`` sites, 3.22 x 5.44 um, drawn from the primitives inside the
-frame. The p+ taps sit in site 0 at both VGND edges. The n+ tap lies under VPWR from
-x = 1.975 to 2.715 um.
+The cell is seven ``ugard_dbl`` sites, 3.22 x 5.44 um. Nine gates must fit in two n rows
+of 2.5 um each, since a p+ tap column keeps n diffusion 0.585 um from one side of each half.
+Both clocked inverters sharing X with inv2 on their supply region take 2.26 um, and two
+inverter pairs take 2.49 um, so the bottom half holds the stack and the top half the pairs.
 
 ::
 
-    bottom half (R0):  [tap] [VSS | GATE | GN]  [X | TG1 | DN | D | VSS]
-    top half (MX):     [tap] [X | TG2 | Y | XB | VSS | X | XB]  [VSS | X | Q]
+    bottom n row:  [tap] VGND MNI sn1 MNC1 X MNC2 sn2 MNF VGND MN2 XB
+    bottom p row:        VPWR MPF sp2 MPC2 X MPC1 sp1 MPI VPWR MP2 XB
+    top p row:           GN MPG1 VPWR MPG2 GP  [tap]  DN MPD VPWR MP4 Q
+    top n row:           GN MNG1 VGND MNG2 GP  [tap]  DN MND VGND MN4 Q
 
-Three nets cross the VPWR line (design review DR-6):
+- The p row of the stack is in the mirror order of its n row. The two gate columns beside
+  X then each carry one clock straight through n and p (MNC1 and MPC2 on GP, MNC2 and MPC1
+  on GN), and they run on as poly across VPWR into the top half, where GN turns onto
+  invG2's gate and GP ends on a contact in the VPWR gap. A poly contact beside X would sit
+  0.045 um from X's li1 (li.3 asks 0.17), so these columns take no contact in the gap.
+- The stack's end columns carry DN on one device and XB on the other. One met1 jumper each
+  joins them across X's li1: XB on track 1.53 to MPF's gate, DN on track 2.21 to MNI's
+  gate.
+- X joins its n and p drains on li1 and runs on to inv2's gate. XB joins its drains at the
+  right end and crosses VPWR on li1 onto inv4's gate column. DN comes down from invD's p
+  drain on li1 to a contact on MPI's gate column in the VPWR gap, where the DN jumper
+  starts.
+- The p+ taps sit in site 0 of the bottom half and in site 3 of the top half, between the
+  two pairs (``ugard::frame -upper_ptaps``). Four crossings (x = 1.23 to 1.40 GP, 1.65 to
+  1.82 GN, 2.02 to 2.29 DN and 2.77 to 3.01 XB) leave one n+ tap segment under VPWR, from
+  x = 0.505 to 1.0 um.
+- Sources reach VGND and VPWR on li1. MPI and MP2's VPWR region lies between two crossings,
+  so it has an mcon of its own to the rail.
 
-- GATE crosses as poly. invG1's gate column runs on through the middle into TG2's pfet
-  gate, with no tap under it.
-- GN crosses on a li1 lane over the tap column (x = 0.17 to 0.34 um).
-- X crosses on li1 from TG1's p contact, along the VPWR line, up into TG2's p contact.
-
-The frame lays the VPWR li1 and the n+ tap only between these crossings.
-
-Drains that join an nfet to a pfet run on met1 straps. That leaves the li1 between the
-n and p rows to two levels of gate contacts, L beside the nfets and U beside the pfets.
-Sources reach VGND on li1, and VPWR through met1 stubs from the rail.
+Apart from the rails, the cell's met1 is the two jumpers and their mcons, all in the bottom
+half. They block the tracks at y = 1.53 and 2.21 um and leave 10 of the 16 tracks free with
+the supply counted, 4 in the bottom row and 6 in the top row (``tools/routability`` in
+``make block``). dlxtp_1 leaves 4 of its 8.
 
 The pins are on li1. Each pin holds a whole hd li1 track crossing, a 0.17 um square where a
 router can land an mcon (``tests/views.test``).
@@ -90,9 +112,9 @@ router can land an mcon (``tests/views.test``).
    * - pin
      - crossing (x, y)
    * - GATE
-     - (0.69, 0.85)
+     - (0.23, 3.23)
    * - D
-     - (2.53, 0.85)
+     - (2.53, 4.25)
    * - Q
      - (2.99, 4.25)
 
@@ -115,14 +137,27 @@ Area
      - 21.312 um2
      - see below
 
-The figures are from ``signoff run signoff/ugard.toml`` and ``make test`` on commit 6b70bc2.
+The figures are from ``signoff run signoff/ugard.toml`` and ``make test`` on commit 11e3936,
+the same as on commit 6b70bc2 before the redraw.
 
 The spec row's measure takes in the n-well's 0.19 um past each side and the rails' 0.24 um
 past the top and bottom. The limit is stated against the kit cell's LEF-size area, so that
 row stays open in ``signoff/pending`` as a ``tool:`` row, and the LEF-size check stands in.
 The stretch row (no larger than dlxtp_1, 15.0144 um2) is not met, because the cell is one site
-wider than that. Each half spends one site on its in-cell p+ tap, which the kit's cells leave
-to tap cells in the row.
+wider than that. The width goes as follows, row by row:
+
+- Each half spends about one site on its in-cell p+ tap, which the kit's cells leave to tap
+  cells in the row: 0.585 um at the side edge in the lower half, and 0.71 um between the two
+  inverter pairs in the upper half (0.27 um of difftap.3 on each side of a 0.17 um tap).
+- The lower n row holds the nine-gate packing's larger part, both clocked inverters sharing
+  X with inv2 on their supply region (2.26 um of diffusion, 2.45 um with the room that MNF's
+  gate contact needs beside inv2's gate).
+- The upper n row holds the two inverter pairs (1.11 um each).
+- The p rows follow the n rows, with the stack's p row in mirror order.
+
+At 6 sites (2.76 um) each n row would keep 2.175 um beside its tap, and the two rows together
+4.35 um, less than the 4.75 um that the nine gates need in these two strips, so the stretch
+row would need a denser circuit or the kit's practice of taps outside the cell.
 
 Timing
 ======
@@ -131,29 +166,53 @@ The characteriser writes ug_latp_1 into ``lib/ugard__tt_025C_1v80.lib`` and
 ``lib/ugard__ss_125C_1v60.lib`` (a ``latch`` group, as the kit writes its latches), and its
 ``specify`` block into ``verilog/ug_latp_1.v``. *The characteriser* gives the tables and a few
 of their entries. *Timing bench of ug_latp_1* compares the cell with
-sky130_fd_sc_hd__dlxtp_1 in one ngspice session. At tt_025C_1v80 on commit a43fc72:
+sky130_fd_sc_hd__dlxtp_1 in one ngspice session, at one point and over the constraint grid.
+On commit 11e3936:
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - ug_latp_1
-     - dlxtp_1
+     - ug_latp_1, tt
+     - dlxtp_1, tt
+     - ug_latp_1, ss
+     - dlxtp_1, ss
    * - setup, worse data edge
-     - 164.9 ps
+     - 179.3 ps
      - 204.3 ps
+     - 283.1 ps
+     - 333.2 ps
    * - hold, worse data edge
-     - -78.0 ps
+     - -36.8 ps
      - -24.2 ps
+     - -71.0 ps
+     - -62.9 ps
    * - GATE to Q, mean of rise and fall (0.053 ns, 3.4 fF)
-     - 202.5 ps
+     - 337.3 ps
      - 307.1 ps
+     - 529.2 ps
+     - 502.3 ps
    * - energy per cycle, Q toggling
-     - 40.05 fJ
+     - 52.71 fJ
      - 59.25 fJ
+     - 42.64 fJ
+     - 47.70 fJ
+   * - greatest setup excess over the 3 x 3 grid (limit 50 ps)
+     - 33.7 ps
+     -
+     - -15.0 ps
+     -
+   * - greatest hold excess over the 3 x 3 grid (limit 25 ps)
+     - 4.7 ps
+     -
+     - 14.1 ps
+     -
 
-Every timing row of the specification, the stretch rows too, is met at both CI corners.
-Our netlist carries wire resistance and the kit cell's capacitance only.
+Every binding timing row of the specification is met at both CI corners, the two grid rows
+included. Of the stretch rows, setup (ratio 0.877 at tt, 0.850 at ss), hold (excess -12.6
+and -8.1 ps) and energy (ratio 0.890 and 0.894) are met, and the delay row is not (ratio
+1.098 at tt and 1.054 at ss, against 1.0). Our netlist carries wire resistance and the kit
+cell's capacitance only.
 
 Sign-off
 ========
