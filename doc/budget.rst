@@ -244,3 +244,10 @@ the shared machine) with CI=true and HOME empty, ran from 22:23:26 to 22:32:44, 
 minutes. Its stages sum to 558 s of wall time, and signoff's ``spec`` check, which runs
 ``timing_ug_latp_1`` at both corners, took 185 s of it. That bounds one cell's benches at 6.2
 CPU-minutes on 2 cores, against the 1.6 of the table above.
+
+After the redraw of ug_latp_1, ``.ci/run`` on a fresh clone of commit 6b9f1e2 (8 cores, HOME
+empty) took 734 s. Its stages: char 164.5 s of wall time (319.1 s CPU), tcltest 60.7 s, block
+97.2 s, signoff 328.6 s (639.8 s CPU) and the primitive sign-off 59.4 s. Characterisation took
+86.7 s on commit 9d54ff1 and 148.3 s in the same run on commit 11e3936, before the leakage
+states were held 200 us. We have not split the growth between the larger netlist and the
+number of trials.

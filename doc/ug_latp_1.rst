@@ -217,22 +217,22 @@ cell's capacitance only.
 Sign-off
 ========
 
-In ``.ci/run`` on commit a43fc72, ``signoff run signoff/ugard.toml`` ended in SIGNOFF OPEN.
-These checks passed for ug_latp_1:
+In ``.ci/run`` on a fresh clone of commit 6b9f1e2, with HOME empty, ``make test`` passed its
+671 tests and ``signoff run signoff/ugard.toml`` ended in SIGNOFF OPEN. These checks passed
+for ug_latp_1:
 
 - lock
 - drc, with Magic's full rules and the kit's KLayout deck
-- lvs ("Circuits match uniquely")
+- lvs
 - pex
 - lef
-- abutment, side by side and above and below the locked kit cells tapvpwrvgnd_1, inv_1,
-  nand2_1, dfxtp_1 and dlxtp_1, in every flip
+- abutment, side by side and above and below the locked kit cells, in every flip
 - original
+- routed, on cgreg with the redrawn cell
 - logic, liberty and arcs, at both CI corners
 - rebuilt, of the LEF, Liberty and Verilog views
-- faults: ``swap_d_gate`` (D and GATE swapped in the schematic and the layout) fails logic
+- faults: ``swap_d_gate`` (D and GATE swapped in the schematic and the layout) fails logic,
+  and ``no_pdn_hooks`` fails the rail test
 
-These are still open, as ``signoff/pending`` lists:
-
-- routed, because there is no block yet
-- the area row, as the ``tool:`` row above
+Every spec row of ug_latp_1 passed at both CI corners but the area row, which stays open in
+``signoff/pending`` as the ``tool:`` row above.
