@@ -67,16 +67,18 @@ into ``build/netlist/ug_latp_1.spice``.
 Layout (``ug_latp_1.tcl``)
 ==========================
 
-The cell is seven ``ugard_dbl`` sites, 3.22 x 5.44 um. Nine gates must fit in two n rows
-of 2.5 um each, since a p+ tap column keeps n diffusion 0.585 um from one side of each half.
-Both clocked inverters sharing X with inv2 on their supply region take 2.26 um, and two
-inverter pairs take 2.49 um, so the bottom half holds the stack and the top half the pairs.
+The cell is seven ``ugard_dbl`` sites, 3.22 x 5.44 um. Nine gates must fit in two n rows, and
+each half's p+ tap column takes part of its n row: 0.585 um at the side edge of the lower
+row, which leaves 2.5 um, and 0.71 um between the two strips of the upper row, which leaves
+two parts of 1.12 um. Both clocked inverters sharing X with inv2 on their supply region take
+2.26 um (2.45 um as drawn), and each inverter pair takes 1.11 um, so the lower half holds the
+stack and the upper half the pairs.
 
 ::
 
     bottom n row:  [tap] VGND MNI sn1 MNC1 X MNC2 sn2 MNF VGND MN2 XB
     bottom p row:        VPWR MPF sp2 MPC2 X MPC1 sp1 MPI VPWR MP2 XB
-    top p row:           GN MPG1 VPWR MPG2 GP  [tap]  DN MPD VPWR MP4 Q
+    top p row:           GN MPG1 VPWR MPG2 GP         DN MPD VPWR MP4 Q
     top n row:           GN MNG1 VGND MNG2 GP  [tap]  DN MND VGND MN4 Q
 
 - The p row of the stack is in the mirror order of its n row. The two gate columns beside
