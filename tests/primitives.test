@@ -995,6 +995,23 @@ test measure-error {an error inside ugard::measure comes out, and the shapes are
     list $code $msg [expr {$::ugard::shapes eq $before}] $::ugard::measuring
 } -result {1 {ugard::nfet: w=0.1 is below 0.36 um} 1 0}
 
+# =============================== pcon ======================================================
+test pcon-li-follows {ugard::pcon 1 1 h: poly and li1 both long along x} -body {
+    ugard::reset
+    ugard::pcon 1 1 h
+    list [layer_rects poly] [layer_rects locali]
+} -result {{{167 173 233 227}} {{167 183 233 217}}}
+
+test pcon-li-axis {ugard::pcon 1 1 h v: poly long along x, li1 long along y} -body {
+    ugard::reset
+    ugard::pcon 1 1 h v
+    list [layer_rects poly] [layer_rects locali]
+} -result {{{167 173 233 227}} {{183 167 217 233}}}
+
+test pcon-li-axis-bad {a li1 axis that is neither v nor h fails before painting} -body {
+    attempt {ugard::pcon 1 1 v x}
+} -result {1 {ugard::pcon: li_axis='x' is not v or h} 0}
+
 # cleanupTests resets the counters: read the failures first.
 set failed $::tcltest::numTests(Failed)
 cleanupTests

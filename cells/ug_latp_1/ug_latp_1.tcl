@@ -1,17 +1,5 @@
 namespace eval ug_latp_1 {}
 
-# A poly contact with its lower-left corner at x y; pad and li say along which axis the
-# poly and li1 enclosures take their longer side (v or h), as ugard::pcon does for both.
-proc ug_latp_1::pc {x y pad li} {
-    set x1 [expr {$x + 0.17}]
-    set y1 [expr {$y + 0.17}]
-    if {$pad eq "v"} { set px 0.05; set py 0.08 } else { set px 0.08; set py 0.05 }
-    if {$li eq "v"} { set lx 0.0; set ly 0.08 } else { set lx 0.08; set ly 0.0 }
-    ugard::r poly [expr {$x - $px}] [expr {$y - $py}] [expr {$x1 + $px}] [expr {$y1 + $py}]
-    ugard::r polycont $x $y $x1 $y1
-    return [ugard::r locali [expr {$x - $lx}] [expr {$y - $ly}] [expr {$x1 + $lx}] [expr {$y1 + $ly}]]
-}
-
 proc ug_latp_1::draw {} {
     set f [ugard::frame ug_latp_1 7 {{1.23 1.40} {1.65 1.82} {2.02 2.29} {2.77 3.01}} \
         -ptaps {0} -upper_ptaps {3}]
@@ -45,18 +33,18 @@ proc ug_latp_1::draw {} {
     # X: n and p drains joined, and on to MN2 and MP2's gate
     ugard::r locali 1.435 0.30 1.605 2.30
     ugard::r locali 1.435 1.37 2.67 1.54
-    pc 2.50 1.37 v v
+    ugard::pcon 2.585 1.455 v
 
     # XB: n and p drains joined and up across VPWR; MNF's gate beside it
     ugard::r locali 2.84 0.30 3.01 3.035
-    pc 2.07 0.87 v h
+    ugard::pcon 2.155 0.955 v h
     ugard::r locali 1.99 0.87 3.01 1.04
 
     # DN: MNI's gate, fed from MPI's column by a finger and a met1 jumper on track 2.21
-    pc 0.77 0.87 h h
+    ugard::pcon 0.855 0.955 h
     ugard::r locali 0.69 0.87 1.23 1.04
     ugard::r locali 1.06 0.87 1.23 2.30
-    pc 2.07 2.60 v v
+    ugard::pcon 2.155 2.685 v
     ugard::r locali 2.07 2.04 2.24 3.25
     ugard::r locali 2.005 3.0 2.24 3.45
     ugard::mcon 1.145 2.21 h
@@ -64,15 +52,15 @@ proc ug_latp_1::draw {} {
     ugard::r metal1 1.0 2.095 2.30 2.325
 
     # XB to MPF's gate by a met1 jumper on track 1.53
-    pc 0.72 1.37 h v
+    ugard::pcon 0.805 1.455 h v
     ugard::mcon 0.805 1.53 h
     ugard::mcon 2.925 1.53 h
     ugard::r metal1 0.66 1.415 3.07 1.645
 
     # ---- CROSSINGS ------------------------------------------------------------------------
     # GP ends on a contact in the VPWR gap; XB lands on inv4's gate column
-    pc 1.23 2.785 v v
-    pc 2.77 2.785 v v
+    ugard::pcon 1.315 2.87 v
+    ugard::pcon 2.855 2.87 v
     ugard::r poly 2.66 2.705 2.99 3.035
 
     # ---- TOP HALF: invG1 and invG2, invD and inv4 -------------------------------------
@@ -91,7 +79,7 @@ proc ug_latp_1::draw {} {
     ugard::r locali 2.435 5.10 2.605 5.44
 
     # GATE: contact below invG1's pfet, the pin on track (0.23, 3.23)
-    pc 0.275 2.995 v h
+    ugard::pcon 0.36 3.08 v h
     ugard::r poly 0.41 2.915 0.56 3.30
     ugard::r poly 0.41 4.0 0.56 4.80
     set gate_pin [ugard::r locali 0.145 2.995 0.525 3.315]
@@ -99,7 +87,7 @@ proc ug_latp_1::draw {} {
     # GN: the column from below turns onto invG2's gate; a contact joins invG1's drains
     ugard::r poly 0.84 4.03 1.81 4.18
     ugard::r poly 0.84 4.03 0.99 4.80
-    pc 0.82 4.225 v v
+    ugard::pcon 0.905 4.31 v
     ugard::r locali 0.185 4.225 0.99 4.395
     ugard::r locali 0.185 3.485 0.355 5.185
 
@@ -116,7 +104,7 @@ proc ug_latp_1::draw {} {
 
     # D: contact in the gap, the pin on track (2.53, 4.25)
     ugard::r poly 2.23 3.90 2.38 4.70
-    pc 2.205 4.165 v v
+    ugard::pcon 2.29 4.25 v
     set d_pin [ugard::r locali 2.205 4.165 2.615 4.40]
 
     # XB: inv4's gate column from the crossing contact

@@ -59,7 +59,7 @@ clamps. Each returns a dict with `bbox` and `terminals` (rectangles in Magic int
 | `ugard::guard_ring` | `-type` (p, n), `-inner` ({x0 y0 x1 y1}, the box the ring surrounds, 0.51 to 200 a side), `-width` (0.17, to 2.0), `-met1` (1) | a closed ring of tap diffusion with licon strips stopping licon.2 short of the inner corners, a li1 loop and a met1 loop with mcons; an n ring has an n-well under all it surrounds | `contacts`, `mcons`; terminals `li1`, `met1`, `outer` |
 | `ugard::via_stack` | `-box` (the li1 to land on), `-to` (met1, met2), `-rows`, `-cols` (0: as many as fit) | mcons with met1 (m1.4, m1.5, at least m1.6), and for met2 via1 areas with met2 (via.4a, via.5a, m2.4, m2.5, at least m2.6) | `mcons` {rows cols}, `vias`; terminals `met1`, `met2` |
 | `ugard::frame` | cell, width in sites (4 to 64), crossings (li1 x-extents across VPWR), `-ptaps` ({0}: the sites of the p+ tap columns), `-upper_ptaps` (the upper half's sites; default those of `-ptaps`) | the double-height frame: rails, well, implant hints, n+ tap segments between the crossings, p+ tap columns in each half, ports VGND and VPWR | width, height, crossings, ntaps, ptaps, upper_ptaps |
-| `ugard::r`, `ugard::pcon`, `ugard::mcon` | a layer and a rectangle; a centre and an axis | a wiring rectangle; a poly contact; an mcon with its met1 | the rectangle that other wiring joins |
+| `ugard::r`, `ugard::pcon`, `ugard::mcon` | a layer and a rectangle; a centre and an axis (`pcon` takes a second axis for its li1, by default the first) | a wiring rectangle; a poly contact; an mcon with its met1 | the rectangle that other wiring joins |
 
 Every number of the frame is in `tcl/ugard/template.tcl` (`ugard::t KEY`), and every rule value
 the procs use is in `tcl/ugard/rules.tcl` under its SkyWater rule name (`ugard::rule NAME`).
