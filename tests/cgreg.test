@@ -74,6 +74,17 @@ test writes {every read of the block returns the word as the writes before it le
     tally [simulate [file join $root blocks cgreg cgreg.v] block]
 } -result {32 0}
 
+# The planted fault: the enable decoded from registered we and waddr. Reads of words that
+# took the next cycle's data are wrong.
+test registered-enable {the copy with tests/cases/cgreg/registered_enable.patch reads wrong} -body {
+    set dir [file join $scratch registered_enable]
+    file mkdir $dir
+    set copy [file join $dir cgreg.v]
+    exec patch -s -o $copy [file join $root blocks cgreg cgreg.v] \
+        [file join $cases registered_enable.patch] 2>@1
+    tally [simulate $copy registered_enable]
+} -result {32 28}
+
 # ---- THE TALLY ----
 set read_ok "read at 29000 ps: raddr 1 rdata 5a expected 5a"
 set read_bad "read at 39000 ps: raddr 0 rdata xx expected a5 WRONG"

@@ -7,19 +7,15 @@ module cgreg (
     input  wire       raddr,
     output reg  [7:0] rdata
 );
-    // write port, launched on the rising edge
-    reg       we_q;
-    reg       waddr_q;
+    // write data, registered on the rising edge
     reg [7:0] wdata_q;
-    always @(posedge clk) begin
-        we_q    <= we;
-        waddr_q <= waddr;
+    always @(posedge clk)
         wdata_q <= wdata;
-    end
 
-    // enable decoder and clock gates: a word's latches are open in the high phase after
-    // a write to it, and close on the falling edge with wdata_q
-    wire [1:0] enable = {we_q & waddr_q, we_q & ~waddr_q};
+    // enable decoder and clock gates: each gate's latch takes its word's enable in the low
+    // phase and holds it from the rising edge, so a write taken at an edge opens the word's
+    // latches in the high phase after it, and they close on the falling edge with wdata_q
+    wire [1:0] enable = {we & waddr, we & ~waddr};
     wire [1:0] gclk;
     sky130_fd_sc_hd__dlclkp_1 gate0 (.CLK(clk), .GATE(enable[0]), .GCLK(gclk[0]));
     sky130_fd_sc_hd__dlclkp_1 gate1 (.CLK(clk), .GATE(enable[1]), .GCLK(gclk[1]));

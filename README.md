@@ -40,8 +40,9 @@ through OpenROAD-flow-scripts (`$FLOW_HOME`, default `/opt/orfs/flow`) into
   OpenROAD and KLayout, for the block.
 - Magic 8.3, xschem 3.4, netgen and ngspice, and the sky130A kit under `$PDK_ROOT`
   (default `/opt/pdk`), as on the project's machines; OpenSTA (`sta`), Yosys and Icarus
-  Verilog, which the tests use to read the written Liberty and Verilog; `tclsh` 8.6 with
-  tcltest and tcllib, GNU make and GNU time, which `.ci/run` installs.
+  Verilog, which the tests use to read the written Liberty and Verilog and to simulate the
+  block's RTL; `tclsh` 8.6 with tcltest and tcllib, GNU make, GNU time and GNU patch, which
+  `.ci/run` installs.
 
 ## The package
 
