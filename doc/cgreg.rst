@@ -6,7 +6,7 @@ cgreg is a small clock-gated register that places ug_latp_1 among the kit's hd c
 routes it, so that signoff's ``routed`` can check the double-height site, the rails and the
 pins in a real block. It holds two 8-bit words of ug_latp_1. Each word is written through
 its own clock gate, sky130_fd_sc_hd__dlclkp_1, until ug_icgp_1 exists. Kit flops register the
-write port and the read data, and a kit decoder and read mux sit around the latches.
+write data and the read data, and a kit decoder and read mux sit around the latches.
 
 .. list-table::
    :header-rows: 1
@@ -19,7 +19,7 @@ write port and the read data, and a kit decoder and read mux sit around the latc
      - clock, 10 ns in the block's constraints
    * - we, waddr
      - input
-     - write enable and word address, registered on the rising edge
+     - write enable and word address, decoded and taken by the clock gates at the rising edge
    * - wdata[7:0]
      - input
      - write data, registered on the rising edge
@@ -30,9 +30,23 @@ write port and the read data, and a kit decoder and read mux sit around the latc
      - output
      - read data, registered on the rising edge
 
-A write opens the word's latches through its clock gate in the high phase after the edge that
-registered it, and they close on the falling edge with the registered data. The read mux and
-its flops see the latches' Q.
+A clock gate's latch is open while clk is low, so it takes its word's enable, we & waddr or
+we & !waddr, before the rising edge and holds it through the high phase. A write taken at a
+rising edge therefore opens the word's latches in the high phase after that edge, while the
+same edge registers wdata, and they close on the falling edge with the registered data. A
+read at a rising edge returns the word as the writes taken at earlier edges left it. The read
+mux and its flops see the latches' Q.
+
+``tests/cgreg.test`` simulates the RTL in Icarus with the kit's Verilog of its hd cells
+(``-DFUNCTIONAL``, with a unit delay in each flop) and ``verilog/ug_latp_1.v`` (with its
+specify delays). The testbench ``tests/cases/cgreg/cgreg_tb.v`` changes the inputs 2 ns after
+each rising edge (the block's input delay). It makes 18 one-cycle writes to both words, back
+to back, alternating and between idle cycles, and checks 32 registered reads against a model
+of the port table. All 32 are right. The same test applies
+``tests/cases/cgreg/registered_enable.patch``, a deliberate test bug that decodes the enable
+from registered we and waddr, to a copy of the RTL. Its clock gates open a word one cycle
+late, when wdata has moved on, and 28 of the 32 reads are wrong. The test simulates the RTL,
+not the routed netlist.
 
 Flow
 ====
@@ -103,8 +117,9 @@ or garbled input.
 Results
 =======
 
-On the tree of commit 9d54ff1 (the commit that adds the block), ``make block`` took 75 s of
-wall time on 8 cores. The flow's own stages took 39 s, of which the detailed route took 10 s.
+``make block`` on the tree of commit 6831b22 (the RTL that takes the word enables
+unregistered) took 52 s of wall time on 8 cores. The flow's own stages took 30 s, of which
+the detailed route took 5 s.
 
 .. list-table::
    :header-rows: 1
@@ -112,41 +127,47 @@ wall time on 8 cores. The flow's own stages took 39 s, of which the detailed rou
    * - figure
      - value
    * - instances (fill and tap cells included)
-     - 348
+     - 355
    * - ug_latp_1, dlclkp_1, dfxtp_1
-     - 16, 2, 18
+     - 16, 2, 16
    * - kit tap cells (tapvpwrvgnd_1)
      - 30
-   * - hold buffers the resizer added (clkdlybuf4s25_1)
+   * - port buffers the resizer added (clkdlybuf4s25_1), on 11 inputs and 8 outputs
      - 19
+   * - clock buffers (clkbuf_4), of clock tree synthesis and its delay buffers
+     - 15
    * - design area, utilization
-     - 1162 um2, 46%
-   * - worst slack, total negative slack (tt, 10 ns)
-     - 0.00, 0.00 ns
+     - 1109 um2, 45%
+   * - worst setup slack, total negative slack (tt, 10 ns)
+     - 0.00 ns (a latch borrowing 0.32 ns of its 4.83 ns), 0.00 ns
+   * - worst hold slack
+     - 0.50 ns
    * - rail test after PDN, on the routed block
-     - 60 pins of 30 instances, 696 pins of 348 instances, on 19 met1 rails
+     - 60 pins of 30 instances, 710 pins of 355 instances, on 19 met1 rails
+
+The worst setup path runs from a wdata_q flop to a ug_latp_1 whose GATE rises 0.32 ns before
+the data arrives, so OpenSTA reports it as time borrowed and its slack as zero.
 
 The rows of the routed block alternate N and FS every 5.44 um. Each ug_latp_1 stands with its
 VGND on an R0 hd row, FS cells mirrored, and kit cells lie beside, above and below it
 (``final_placement`` in the flow's reports).
 
-Run twice from scratch, the flow gave the same database at every stage (the same sha1sums in
-its log), so the block is reproducible with ``OR_SEED = 1``.
+Run twice from scratch on the same tree, the flow gave the same database at every stage, the
+same final Verilog and DEF and the same routability report (sha1sum of each); the final GDS
+files differed, and were not compared shape by shape.
 
-In ``signoff run signoff/ugard.toml`` on the same tree, ``routed`` passes: the block uses
-ug_latp_1 as now drawn, Magic's full rules and the kit's KLayout deck find no violation in the
-whole block, where kit cells abut ours above and below, and LVS matches 1174 devices. The
-faults ``no_pdn_hooks`` and ``swap_d_gate`` are both caught.
+In ``signoff run signoff/ugard.toml --only routed`` on the same tree, ``routed`` passes: the
+block uses ug_latp_1 as now drawn, Magic's full rules and the kit's KLayout deck find no
+violation in the whole block, where kit cells abut ours above and below, and LVS matches 1170
+devices. That run judged nothing else; the faults ``no_pdn_hooks`` and ``swap_d_gate`` are
+judged in the full run of ``make test``.
 
 Routability
 ===========
 
 ``tools/routability`` reads the final Verilog netlist, the detailed router's log and the cells'
 LEF. ``make block`` prints it into ``build/blocks/cgreg/routability.txt``. The figures below
-are of the redrawn ug_latp_1: ``make block`` on the tree of commit 11e3936 (the flow then
-stopped at the report, which did not yet read the router's "guides tiles" and "stubborn
-tiles" iterations; the report was run again with the fixed tool on the same flow outputs).
-The block figures earlier in this note are of commit 9d54ff1.
+are of the ``make block`` run of commit 6831b22 above.
 
 .. list-table::
    :header-rows: 1
@@ -158,9 +179,9 @@ The block figures earlier in this note are of commit 9d54ff1.
    * - nets that reach ug_latp_1's pins
      - 28
    * - detailed route, iterations
-     - 5 (three optimization, one guides tiles, one stubborn tiles)
+     - 2 (both optimization)
    * - violations after each iteration
-     - 4, 4, 2, 2, then 0
+     - 3, then 0
 
 .. list-table::
    :header-rows: 1
@@ -191,5 +212,5 @@ The drawn ug_latp_1 of commit 9d54ff1 joined its drains by six vertical met1 str
 17.9% of the cell) and left no track free with the supply counted. The redrawn cell wires on
 poly and li1 with two horizontal met1 jumpers in its lower row (tracks at y = 1.53 and
 2.21 um), so it leaves 4 tracks free in the lower row and 6 in the upper, against 4 for
-dlxtp_1's one row. At 46% utilization the block is small, so the router's clean finish shows
+dlxtp_1's one row. At 45% utilization the block is small, so the router's clean finish shows
 little about a denser placement.

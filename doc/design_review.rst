@@ -516,3 +516,7 @@ Found while routing the first block
        dlxtp_1, and leave no met1 track that crosses the cell away from its rails.
      - The block routes clean all the same. Moving straps to li1 is a layout change of its
        own, not made here.
+   * - cgreg's clock gates took registered we and waddr, opening a word one cycle late: a
+       one-cycle write stored the next cycle's data.
+     - They take them unregistered; ``tests/cgreg.test`` checks 32 reads, and catches the old
+       RTL as a planted bug.

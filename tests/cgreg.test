@@ -1,10 +1,6 @@
 package require tcltest 2
 namespace import ::tcltest::*
 
-# The function of the block cgreg at RTL: blocks/cgreg/cgreg.v with the kit's Verilog of its
-# hd cells (-DFUNCTIONAL, a unit delay in each flop and latch) and verilog/ug_latp_1.v (its
-# specify delays, by -gspecify), in Icarus, driven by tests/cases/cgreg/cgreg_tb.v.
-
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases cgreg]
@@ -15,14 +11,17 @@ file mkdir $scratch
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set kit_verilog [file join $pdk_root sky130A libs.ref sky130_fd_sc_hd verilog]
 
-# The testbench's output for the RTL at RTL, run in the folder NAME; an error where Icarus
-# does not compile it or vvp does not run it.
+# The testbench's output for the RTL at RTL, run in the folder NAME. The kit's models need
+# -DUNIT_DELAY, which gives each flop a unit delay, and -gspecify applies ug_latp_1's path
+# delays, so no latch or flop races the clock edge that it shares with another.
 proc simulate {rtl name} {
     set dir [file join $::scratch $name]
     file mkdir $dir
     set vvp [file join $dir cgreg_tb.vvp]
-    foreach f [list [file join $::kit_verilog primitives.v] [file join $::kit_verilog sky130_fd_sc_hd.v] \
-            [file join $::root verilog ug_latp_1.v] $rtl [file join $::cases cgreg_tb.v]] {
+    set files [list [file join $::kit_verilog primitives.v] \
+        [file join $::kit_verilog sky130_fd_sc_hd.v] [file join $::root verilog ug_latp_1.v] \
+        $rtl [file join $::cases cgreg_tb.v]]
+    foreach f $files {
         if {![file readable $f]} {
             error "cgreg: cannot read $f"
         }
@@ -44,8 +43,8 @@ proc tally {out} {
             if {[regexp {^\S+: \$finish called at \d+ } $line]} { continue }
             error "cgreg: a line after the summary: $line"
         }
-        if {[regexp {^read at \d+ ps: raddr [01] rdata ([0-9a-fxz]{2}) expected ([0-9a-f]{2})( WRONG)?$} \
-                $line -> got expected flag]} {
+        set read {^read at \d+ ps: raddr [01] rdata ([0-9a-fxz]{2}) expected ([0-9a-f]{2})( WRONG)?$}
+        if {[regexp $read $line -> got expected flag]} {
             incr reads
             set differs [expr {$got ne $expected}]
             if {$differs != ($flag ne "")} {

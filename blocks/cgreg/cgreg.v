@@ -12,9 +12,10 @@ module cgreg (
     always @(posedge clk)
         wdata_q <= wdata;
 
-    // enable decoder and clock gates: each gate's latch takes its word's enable in the low
-    // phase and holds it from the rising edge, so a write taken at an edge opens the word's
-    // latches in the high phase after it, and they close on the falling edge with wdata_q
+    // enable decoder and clock gates
+    // Each gate's latch takes its enable while clk is low, so the enable comes unregistered:
+    // a write taken at an edge then opens its word in the high phase after that edge, and
+    // the word closes on the falling edge with wdata_q.
     wire [1:0] enable = {we & waddr, we & ~waddr};
     wire [1:0] gclk;
     sky130_fd_sc_hd__dlclkp_1 gate0 (.CLK(clk), .GATE(enable[0]), .GCLK(gclk[0]));

@@ -1,9 +1,4 @@
-// cgreg_tb: one-cycle writes and registered reads of cgreg, each read against a model of the
-// port table in "The routed block cgreg": we, waddr and wdata are taken at a rising edge, the
-// word holds the write from the next falling edge, and a read at a rising edge returns the
-// word as the writes taken at earlier edges left it.
-// Inputs change 2 ns after each rising edge, the input delay of blocks/cgreg/constraint.sdc.
-// Prints one line a checked read and then "cgreg_tb: N reads, K wrong".
+// cgreg_tb: one-cycle writes and registered reads of cgreg, each read against a model.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -22,13 +17,12 @@ module cgreg_tb;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // One row a cycle: {we, waddr, raddr, wdata}, taken at the cycle's rising edge. wdata of
-    // the cycle after a write is the write's data inverted, so that a word which takes the
-    // next cycle's data reads wrong in every bit.
+    // One row a cycle, {we, waddr, raddr, wdata}, applied 2 ns after a rising edge (the
+    // block's input delay) and taken at the next. After each write the next row's wdata
+    // differs from the write's, so that a word which takes the next cycle's data reads wrong.
     reg [10:0] vec [0:CYCLES-1];
     initial begin
-        // writes alternating between the words, back to back; each read is of the word
-        // written one cycle before
+        // writes alternating, back to back, each read of the word written one cycle before
         vec[0]  = {1'b1, 1'b0, 1'b1, 8'h5a};
         vec[1]  = {1'b1, 1'b1, 1'b0, 8'ha5};
         vec[2]  = {1'b1, 1'b0, 1'b1, 8'h3c};
@@ -36,7 +30,7 @@ module cgreg_tb;
         vec[4]  = {1'b1, 1'b0, 1'b1, 8'h0f};
         vec[5]  = {1'b1, 1'b1, 1'b0, 8'hf0};
         vec[6]  = {1'b0, 1'b0, 1'b1, 8'h0f};
-        // writes to one word, back to back; each read is of that word
+        // writes to one word, back to back, each read of that word
         vec[7]  = {1'b1, 1'b1, 1'b1, 8'h81};
         vec[8]  = {1'b1, 1'b1, 1'b1, 8'h7e};
         vec[9]  = {1'b1, 1'b1, 1'b1, 8'h18};
@@ -45,7 +39,7 @@ module cgreg_tb;
         vec[12] = {1'b1, 1'b0, 1'b0, 8'hdb};
         vec[13] = {1'b1, 1'b0, 1'b0, 8'h99};
         vec[14] = {1'b0, 1'b0, 1'b0, 8'h66};
-        // one-cycle writes between idle cycles, alternating; reads of both words
+        // one-cycle writes between idle cycles, alternating
         vec[15] = {1'b1, 1'b0, 1'b1, 8'h01};
         vec[16] = {1'b0, 1'b0, 1'b0, 8'hfe};
         vec[17] = {1'b1, 1'b1, 1'b1, 8'h80};
@@ -68,6 +62,8 @@ module cgreg_tb;
         vec[33] = {1'b0, 1'b0, 1'b0, 8'h00};
     end
 
+    // model of the port table: a write taken at an edge holds from the next falling edge,
+    // and a read taken at an edge sees the writes of earlier edges only
     reg [7:0] mem [0:1];
     reg       known [0:1];
     reg [7:0] expected;
@@ -82,7 +78,6 @@ module cgreg_tb;
         known[1] = 1'b0;
         for (c = 0; c < CYCLES; c = c + 1) begin
             @(posedge clk);
-            // the read taken at this edge sees the writes of earlier edges only
             read_addr = raddr;
             check = known[raddr];
             expected = mem[raddr];
