@@ -241,7 +241,7 @@ proc char::characterise {cellname corner netlist folder} {
             capacitance [expr {0.5 * ($dr + $df)}]] \
         $enable [dict create direction input clock true rise_capacitance $gr fall_capacitance $gf \
             capacitance [expr {0.5 * ($gr + $gf)}]] \
-        $output [dict create direction output function IQ max_capacitance [dict get $s max_capacitance]]]
+        $output [dict create direction output function IQ]]
     return [dict create cell $cellname corner $corner \
         grid [dict create note [dict get $s grid_note]] \
         latch [dict create data_in $data enable $enable] \

@@ -267,6 +267,61 @@ proc char::liberty::PowerText {cell power templatesVar} {
     return $text
 }
 
+# ---- DRIVE ----
+# An output's max_capacitance: the least load at which a rise or fall transition of any of
+# its delay arcs, at any input transition, reaches LIMIT. Between two load points the table
+# is read linearly, as timing analysis reads it. Where no row reaches LIMIT it is the largest
+# load point, since the table says nothing past it.
+proc char::liberty::MaxCapacitance {cell name arcs limit} {
+    variable arc_kinds
+    set least ""
+    foreach arc $arcs {
+        set related [Get $arc related "cell $cell timing arc of pin $name"]
+        set type [Get $arc type "cell $cell timing arc $name from $related"]
+        if {![dict exists $arc_kinds $type] || [lindex [dict get $arc_kinds $type] 0] ne "delay"} {
+            continue
+        }
+        set what "cell $cell arc $name from $related ($type)"
+        foreach key {rise_transition fall_transition} {
+            lassign [Table $what $arc $key 2 1] index_1 loads rows
+            set r 0
+            foreach row $rows {
+                incr r
+                set load [Reach $loads $row $limit]
+                if {$load eq ""} {
+                    Fail "$what table $key row $r: [lindex $row 0] ns at the least load is over\
+                        max_transition $limit, so the output drives no load"
+                }
+                if {$least eq "" || $load < $least} {
+                    set least $load
+                }
+            }
+        }
+    }
+    if {$least eq ""} {
+        Fail "cell $cell pin $name: no delay arc to take max_capacitance from"
+    }
+    return [Number "cell $cell pin $name max_capacitance" $least]
+}
+
+# The load at which ROW, over the increasing LOADS, first passes LIMIT; empty where its first
+# value does.
+proc char::liberty::Reach {loads row limit} {
+    set j 0
+    foreach load $loads value $row {
+        if {$value > $limit} {
+            if {$j == 0} {
+                return ""
+            }
+            set l0 [lindex $loads $j-1]
+            set v0 [lindex $row $j-1]
+            return [expr {$l0 + ($limit - $v0) * ($load - $l0) / ($value - $v0)}]
+        }
+        incr j
+    }
+    return [lindex $loads end]
+}
+
 proc char::liberty::PinText {cell name pin arcs powers templatesVar} {
     upvar 1 $templatesVar used
     set what "cell $cell pin $name"
@@ -289,8 +344,12 @@ proc char::liberty::PinText {cell name pin arcs powers templatesVar} {
             }
         }
         output {
+            if {[dict exists $pin max_capacitance]} {
+                Fail "$what: max_capacitance comes from the pin's transition tables, and the dict gives one"
+            }
             append text "            function : \"[Text "$what function" [Get $pin function $what]]\";\n"
-            append text "            max_capacitance : [Number "$what max_capacitance" [Get $pin max_capacitance $what]];\n"
+            append text "            max_capacitance : [MaxCapacitance $cell $name $arcs \
+                [Get $::char::settings max_transition "char::settings"]];\n"
         }
         default {
             Fail "$what: direction '$direction' is not input or output"

@@ -15,7 +15,6 @@ set char::settings [dict create \
     delay_loads {0.0005 0.00130797 0.00342157 0.00895062 0.0234143 0.0612504 0.160227} \
     constraint_slews {0.01 0.5 1.5} \
     pulse_slews {0.01 0.5 1.5} \
-    max_capacitance 0.160227 \
     max_transition 1.5 \
     grid_note "delay 7x7 (input transition x load) and constraints 3x3 (clock x data transition) on the kit's index points" \
     spice_options "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15" \
