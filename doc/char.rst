@@ -127,9 +127,23 @@ Tables
        ngspice's default of 1e-12 the junction conductances draw several times the leakage).
        A clocked inverter's stack node that a state leaves floating settles over tens of
        microseconds, so shorter holds read its charging current as leakage.
+   * - max_capacitance of each output
+     - one value a corner
+     - no trial of its own, see below
 
 The energy of an output edge follows the convention of the kit's files, so that a falling
 output at a heavy load has a negative internal energy (the load's charge is returned).
+
+An output's ``max_capacitance`` is the load at which its slower transition reaches the file's
+``max_transition`` (1.5 ns). The writer takes the least such load over the rise and fall
+transition tables of every delay arc of the pin and every input transition, and reads each
+row linearly between the two load points either side, as timing analysis reads the table.
+Where no row reaches 1.5 ns it gives the largest load point, since the table says nothing
+beyond it, and a row that starts above 1.5 ns is an error. ``make update-views`` on the tree
+of commit 4ccb5c2 wrote 0.0867 pF for ug_latp_1's Q at tt_025C_1v80 and 0.0648 pF at
+ss_125C_1v60. The kit's tt file gives dlxtp_1's Q 0.160227 pF, the load at which its own Q
+reaches 1.49 to 1.50 ns. ``tests/liberty.test`` compares the tt value with a reading of the
+table by hand.
 
 Cost
 ====
@@ -197,16 +211,6 @@ In ``.ci/run`` on commit a43fc72, signoff's ``logic``, ``liberty`` and ``arcs`` 
 ug_latp_1 at both corners. ``arcs`` simulates one point of each table again and finds every
 delay and slew within 5% or 2 ps, every constraint working at its value and disturbed 30%
 short of it, and capacitance, energy and leakage within its factor of 1.35.
-
-Known pessimism
-===============
-
-The setup rule measures the push-out of the D to Q delay. With a slow GATE edge the
-transmission gate weakens as soon as GATE starts to fall, so the D to Q delay is pushed out
-by more than 10% long before the latch loses the data. At a GATE transition of 1.5 ns the
-setup is therefore close to half the GATE edge (about 1 ns at tt), where the kit's tables give
-a negative setup for dlxtp_1. The value is safe, and signoff's ``arcs`` accepts it as long as
-the cell is disturbed 30% short of it.
 
 Staleness
 =========

@@ -478,11 +478,10 @@ Found while building the characteriser
        where signoff's operating point at gmin 1e-15 gives 7 to 18 pW.
      - The leakage trial runs at gmin 1e-15. The Liberty values now lie within 2% of
        signoff's figures at that gmin (7.01 against 6.93 pW at worst, commit a43fc72).
-   * - With a slow GATE edge the D to Q delay is pushed out by more than 10% long before the
-       latch loses the data, so the setup at a 1.5 ns GATE transition is about half the
-       edge, where the kit's tables give a negative setup for dlxtp_1.
-     - Kept, since the value is safe and follows the plan's rule. signoff's ``arcs`` finds
-       the cell disturbed 30% short of it. Noted in *The characteriser*, Known pessimism.
+   * - At a 1.5 ns GATE edge the 14-transistor cell's setup was about half the edge, about
+       1 ns at tt.
+     - DR-21 buffers GATE inside the cell. The committed tt table gives 0.010 to 0.096 ns
+       there for D rise.
    * - With each leakage state held 12 ns, the redrawn ug_latp_1's Liberty read 1.9 to 4.4 nW
        in three states, where signoff's operating points give 8 and 91 pW, and ``arcs``
        failed (``.ci/run`` on commit 11e3936). A clocked inverter's stack node left floating
