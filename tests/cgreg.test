@@ -25,9 +25,8 @@ proc simulate {rtl name} {
         if {![file readable $f]} {
             error "cgreg: cannot read $f"
         }
-        lappend sources $f
     }
-    exec iverilog -g2012 -gspecify -DFUNCTIONAL -DUNIT_DELAY=#1 -o $vvp {*}$sources 2>@1
+    exec iverilog -g2012 -gspecify -DFUNCTIONAL -DUNIT_DELAY=#1 -o $vvp {*}$files 2>@1
     return [exec vvp -n $vvp]
 }
 
